@@ -1,0 +1,12 @@
+lanrefbias vref of one mismatch sample
+.include fixture.sp
+vsupply supply 0 {vdd}
+vhref href 0 1.2
+xdut vdd 0 vref iout0 iout1 iout2 iout3 lanrefbias
+
+.control
+op
+let vref_mv = v(vref)*1e3
+echo "vref_mv = $&vref_mv"
+.endc
+.end

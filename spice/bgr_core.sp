@@ -1,0 +1,88 @@
+.subckt bgr_core vdd vss vg va vb vref
+* current mirror, four equal fingers a branch
+* vsdsat near 0.11 v at ss, -40 c and gm near 0.12 ms at 10 ua; 400 um2 of gate for flicker noise
+xm1a va vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm1b va vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm1c va vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm1d va vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm2a vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm2b vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm2c vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm2d vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm3a vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm3b vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm3c vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm3d vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* pnp stack
+xq1 vss vss va sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2a vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2c vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2d vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2e vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2f vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2g vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2h vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3 vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* r1, ten units
+xr1 vb e2 vss bgr_core_r10
+
+* r2, 89 units
+xr2s1 vref r2n1 vss bgr_core_r10
+xr2s2 r2n1 r2n2 vss bgr_core_r10
+xr2s3 r2n2 r2n3 vss bgr_core_r10
+xr2s4 r2n3 r2n4 vss bgr_core_r10
+xr2s5 r2n4 r2n5 vss bgr_core_r10
+xr2s6 r2n5 r2n6 vss bgr_core_r10
+xr2s7 r2n6 r2n7 vss bgr_core_r10
+xr2s8 r2n7 r2n8 vss bgr_core_r10
+xr2u1 r2n8 r2n9 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr2u2 r2n9 r2n10 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr2u3 r2n10 r2n11 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr2u4 r2n11 r2n12 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr2u5 r2n12 r2n13 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr2u6 r2n13 r2n14 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr2u7 r2n14 r2n15 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr2u8 r2n15 r2n16 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr2u9 r2n16 e3 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+
+* compensation, lvt gate stays inverted with vg at least 0.9 v below vdd; mim is drawn above it
+xcg1 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcg2 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcg3 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcg4 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcg5 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcg6 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcg7 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcg8 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcm1 vg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm2 vg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm3 vg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm4 vg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm5 vg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm6 vg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm7 vg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* wire loads
+cw_vg vg vss 20f
+cw_va va vss 10f
+cw_vb vb vss 10f
+cw_vref vref vss 20f
+cw_e2 e2 vss 10f
+cw_e3 e3 vss 10f
+.ends bgr_core
+
+.subckt bgr_core_r10 top bottom sub
+xr1 top n1 sub sky130_fd_pr__res_high_po_5p73 l=8.2
+xr2 n1 n2 sub sky130_fd_pr__res_high_po_5p73 l=8.2
+xr3 n2 n3 sub sky130_fd_pr__res_high_po_5p73 l=8.2
+xr4 n3 n4 sub sky130_fd_pr__res_high_po_5p73 l=8.2
+xr5 n4 n5 sub sky130_fd_pr__res_high_po_5p73 l=8.2
+xr6 n5 n6 sub sky130_fd_pr__res_high_po_5p73 l=8.2
+xr7 n6 n7 sub sky130_fd_pr__res_high_po_5p73 l=8.2
+xr8 n7 n8 sub sky130_fd_pr__res_high_po_5p73 l=8.2
+xr9 n8 n9 sub sky130_fd_pr__res_high_po_5p73 l=8.2
+xr10 n9 bottom sub sky130_fd_pr__res_high_po_5p73 l=8.2
+.ends bgr_core_r10

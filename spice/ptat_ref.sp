@@ -1,0 +1,116 @@
+.subckt ptat_ref_amp vdd vss na nb nt pg
+* input pair, weak inversion
+xmn1 pg na ns vss sky130_fd_pr__nfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ low vgs keeps the tail saturated at ss, -40 c
+xmn2 nd nb ns vss sky130_fd_pr__nfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* mirror load
+xmp1 nd nd vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ current density of the output mirror, so little systematic offset
+xmp2 pg nd vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tail
+xmnd nt nt vss vss sky130_fd_pr__nfet_01v8 l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnt ns nt vss vss sky130_fd_pr__nfet_01v8 l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ low vdsat at 0.5 ua
+
+* wire loads
+cw_ns ns vss 5f
+cw_nd nd vss 5f
+cw_nt nt vss 5f
+.ends ptat_ref_amp
+
+.subckt ptat_ref_r10 top bottom vss
+xr0 top n1 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr1 n1 n2 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr2 n2 n3 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr3 n3 n4 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr4 n4 n5 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr5 n5 n6 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr6 n6 n7 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr7 n7 n8 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr8 n8 n9 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr9 n9 bottom vss sky130_fd_pr__res_high_po_5p73 l=8.2
+
+* wire loads
+cw_n1 n1 vss 2f
+cw_n2 n2 vss 2f
+cw_n3 n3 vss 2f
+cw_n4 n4 vss 2f
+cw_n5 n5 vss 2f
+cw_n6 n6 vss 2f
+cw_n7 n7 vss 2f
+cw_n8 n8 vss 2f
+cw_n9 n9 vss 2f
+.ends ptat_ref_r10
+
+.subckt ptat_ref_output out pg vdd
+* ten mirror units, 10 ua at 27 c
+xm0 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm7 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm8 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm9 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends ptat_ref_output
+
+.subckt ptat_ref_cell vdd vss pg na nb nt iota isu iout0 iout1 iout2 iout3
+* branch sources, 2 ua each
+xmpa0 na pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit of every mirror, vdsat near 0.15 v
+xmpa1 na pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpb0 nb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpb1 nb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ptat resistor, vt ln(8) / 2 ua in fifty 537 ohm units
+xr3a nb nr1 vss ptat_ref_r10
+xr3b nr1 nr2 vss ptat_ref_r10
+xr3c nr2 nr3 vss ptat_ref_r10
+xr3d nr3 nr4 vss ptat_ref_r10
+xr3e nr4 ne vss ptat_ref_r10
+
+* bipolars, 1 to 8
+xqa vss vss na sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb0 vss vss ne sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb1 vss vss ne sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb2 vss vss ne sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb3 vss vss ne sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb4 vss vss ne sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb5 vss vss ne sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb6 vss vss ne sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb7 vss vss ne sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* amplifier tail bias
+xmpt nt pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half unit, 0.5 ua
+
+* outputs
+xmo0 iout0 pg vdd ptat_ref_output
+xmo1 iout1 pg vdd ptat_ref_output
+xmo2 iout2 pg vdd ptat_ref_output
+xmo3 iout3 pg vdd ptat_ref_output
+xmota0 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmota1 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmota2 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmota3 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmota4 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsu isu pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* compensation
+xcc vdd pg sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ about 0.8 pf, the mirror gates add some 3 pf more
+
+* wire loads
+cw_pg pg vss 40f
+cw_na na vss 10f
+cw_nb nb vss 10f
+cw_ne ne vss 20f
+cw_nt nt vss 5f
+cw_nr1 nr1 vss 2f
+cw_nr2 nr2 vss 2f
+cw_nr3 nr3 vss 2f
+cw_nr4 nr4 vss 2f
+.ends ptat_ref_cell
+
+.subckt ptat_ref vdd vss pg na iota isu iout0 iout1 iout2 iout3
+xamp vdd vss na nb nt pg ptat_ref_amp
+xcell vdd vss pg na nb nt iota isu iout0 iout1 iout2 iout3 ptat_ref_cell
+.ends ptat_ref
