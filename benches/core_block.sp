@@ -15,8 +15,10 @@ bstart vdd isu i = 1u*min(1, max(0, (v(vdd)-v(isu))*5))
 * blocks
 xcore vdd 0 vg va vb vref bgr_core
 xstart vdd 0 isu vref va_start startup_core
-vinj va_start va 0
 xamp vdd 0 vb va vg ibias ota
+
+* injector current into va
+vinj va_start va 0
 
 * vref load
 xload vdd vref vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6

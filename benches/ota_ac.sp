@@ -12,6 +12,8 @@ cpar out 0 1.5p
 * inputs at the vbe of one diode-connected pnp fed 10 uA
 ipnp vdd vbe 10u
 xq 0 0 vbe sky130_fd_pr__pnp_05v5_W3p40L3p40
+* keeps the pnp noise out of the ota figure
+cquiet vbe 0 1
 vinn inn vbe 0
 
 * servo: holds out at vout at dc and is open above a few mHz
@@ -40,7 +42,7 @@ meas ac fmirror when mag1=mirror_ref fall=1
 let ugf_khz = ugf/1000
 let mirror_mhz = fmirror/1e6
 
-noise v(out) vin lin 1 10k 10k
+noise v(out) vin lin 1 10k 10k 1
 setplot noise1
 let vn_nv = inoise_spectrum*1e9
 

@@ -21,40 +21,14 @@ rservo err inp 1
 .control
 op
 let cm = v(vbe)
-let tail_margin = (@m.xdut.xmt_1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xmt_1.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
-let vsd1 = @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8_lvt[vds]
-let vsd2 = @m.xdut.xm2_1.msky130_fd_pr__pfet_01v8_lvt[vds]
-let mar1 = vsd1 - @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let mar2 = vsd2 - @m.xdut.xm2_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let pair_vsd = vecmin(vsd1 + 0*vsd2)*1000
-if vsd2 < vsd1
-  let pair_vsd = vsd2*1000
-end
-let pair_margin = mar1*1000
-if mar2 < mar1
-  let pair_margin = mar2*1000
-end
+let tail_margin = (@m.xdut.xtail.xm1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xtail.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
+let vsd_p = @m.xdut.xpair_p.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]
+let vsd_n = @m.xdut.xpair_n.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]
+let pair_vsd = min(vsd_p, vsd_n)*1000
+let pair_margin = min(vsd_p - @m.xdut.xpair_p.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat], vsd_n - @m.xdut.xpair_n.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
 echo "cm_input_v = $&cm"
 echo "cm_margin_mv = $&tail_margin"
 echo "pair_vsd_mv = $&pair_vsd"
 echo "pair_margin_mv = $&pair_margin"
-let vtail = v(xdut.tail)
-let vd1 = v(xdut.d1)
-let vd2 = v(xdut.d2)
-let vbias = v(bias)
-let vcp = v(xdut.vcp)
-let vtp = v(xdut.vtp)
-let vs6 = v(xdut.s6)
-let vs10 = v(xdut.s10)
-let vinp = v(inp)
-echo "debug tail=$&vtail d1=$&vd1 d2=$&vd2 bias=$&vbias vcp=$&vcp vtp=$&vtp s6=$&vs6 s10=$&vs10 inp=$&vinp"
-let idd = -i(vsupply)*1e6
-echo "debug idd=$&idd"
-let itail = @m.xdut.xmt_1.msky130_fd_pr__pfet_01v8_lvt[id]*16e6
-let i6 = @m.xdut.xm6.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
-let i10 = @m.xdut.xm10.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
-let ibt = @m.xdut.xmbt.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
-let ibc = @m.xdut.xmbc.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
-echo "debug itail=$&itail i6=$&i6 i10=$&i10 ibt=$&ibt ibc=$&ibc"
 .endc
 .end

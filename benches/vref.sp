@@ -12,5 +12,16 @@ foreach output 0 1 2 3
   let iout_ua = i(vhold$output)*1e6
   echo "iout_ua = $&iout_ua"
 end
+
+let vg_v = v(xdut.vg)
+echo "vg_v = $&vg_v"
+
+* headroom of the vref-side mirror device, whose VSD is least at low supply
+let m3_vsd = @m.xdut.xcore.xm3a.msky130_fd_pr__pfet_01v8[vds]
+let m3_vsdsat = @m.xdut.xcore.xm3a.msky130_fd_pr__pfet_01v8[vdsat]
+let m3_sat_mv = (m3_vsd - m3_vsdsat)*1e3
+let m3_margin_mv = (m3_vsd - 2*m3_vsdsat)*1e3
+echo "m3_sat_mv = $&m3_sat_mv"
+echo "m3_margin_mv = $&m3_margin_mv"
 .endc
 .end

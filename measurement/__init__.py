@@ -109,21 +109,24 @@ def noise_shares(contributions, total):
     """Share of the total noise power of each device, split into thermal and flicker.
 
     contributions maps the names of ngspice's noise1 plot to densities in
-    V/sqrt(Hz) at one frequency: onoise_DEVICE, the device's sum, and
-    onoise_DEVICE_SOURCE for each of its generators. Returns
-    {DEVICE: (thermal, flicker)} in percent of total squared; every source
-    other than 1overf counts as thermal (shot noise included).
+    V/sqrt(Hz) at one frequency: onoiseSDEVICE, the device's sum, and
+    onoiseSDEVICESSOURCE for each of its generators, where S is "_" or "."
+    (ngspice uses both). Returns {DEVICE: (thermal, flicker)} in percent of
+    total squared; every source other than 1overf counts as thermal, shot
+    noise included.
     """
     if not total > 0:
         raise MeasurementError("total noise is not positive")
-    devices = {name[len("onoise_"):] for name in contributions
-               if name.startswith("onoise_") and name != "onoise_spectrum"}
+    devices = {name[len("onoise") + 1:] for name in contributions
+               if name[:7] in ("onoise_", "onoise.") and name != "onoise_spectrum"}
     shares = {}
     for body in devices:
-        device, _, source = body.rpartition("_")
+        cut = max(body.rfind("_"), body.rfind("."))
+        device, source = body[:cut], body[cut + 1:]
         if device not in devices:
             continue
-        power = contributions["onoise_" + body] ** 2 / total**2 * 100
+        name = next(prefix + body for prefix in ("onoise_", "onoise.") if prefix + body in contributions)
+        power = contributions[name] ** 2 / total**2 * 100
         thermal, flicker = shares.get(device, (0.0, 0.0))
         if source == "1overf":
             flicker += power

@@ -48,7 +48,7 @@ def noise(folder):
     shares = noise_shares(at_10k, total)
     for device, (thermal, flicker) in sorted(shares.items(), key=lambda item: -sum(item[1])):
         if thermal + flicker >= 0.5:
-            label = device.replace(".", "_")
+            label = device_label(device)
             yield f"share_{label}_thermal_pct", thermal
             yield f"share_{label}_flicker_pct", flicker
         else:
@@ -56,6 +56,16 @@ def noise(folder):
             flicker_rest += flicker
     yield "share_rest_thermal_pct", thermal_rest
     yield "share_rest_flicker_pct", flicker_rest
+
+
+def device_label(device):
+    """xcore_xm3a for m.xdut.xcore.xm3a.msky130_fd_pr__pfet_01v8."""
+    parts = device.split(".")[1:]
+    if parts and parts[0] == "xdut":
+        parts = parts[1:]
+    if len(parts) > 1 and "sky130_fd_pr__" in parts[-1]:
+        parts = parts[:-1]
+    return "_".join(parts)
 
 
 BENCHES = {"tc": tc, "bias": bias, "psrr": psrr, "noise": noise}

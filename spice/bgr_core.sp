@@ -1,22 +1,21 @@
 .subckt bgr_core vdd vss vg va vb vref
-* current mirror, four equal fingers a branch
-* vsdsat near 0.11 v at ss, -40 c and gm near 0.12 ms at 10 ua; 400 um2 of gate for flicker noise
-xm1a va vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* current mirror
+xm1a va vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ vsdsat 0.11 v at ss, -40 c, gm 0.12 ms at 10 ua; 400 um2 a branch for flicker noise
 xm1b va vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xm1c va vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xm1d va vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xm2a vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm2a vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ four fingers as m1
 xm2b vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xm2c vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xm2d vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xm3a vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm3a vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ four fingers as m1; l=5 keeps the output conductance low for dc psrr
 xm3b vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xm3c vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xm3d vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * pnp stack
 xq1 vss vss va sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2a vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2a vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40  $ eight units, delta vbe = vt ln 8
 xq2b vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2c vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2d vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -26,11 +25,11 @@ xq2g vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2h vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq3 vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* r1, ten units
-xr1 vb e2 vss bgr_core_r10
+* r1
+xr1 vb e2 vss bgr_core_r10  $ ten units, 10 ua at 27 c
 
-* r2, 89 units
-xr2s1 vref r2n1 vss bgr_core_r10
+* r2
+xr2s1 vref r2n1 vss bgr_core_r10  $ 89 units, least box tc at tt
 xr2s2 r2n1 r2n2 vss bgr_core_r10
 xr2s3 r2n2 r2n3 vss bgr_core_r10
 xr2s4 r2n3 r2n4 vss bgr_core_r10
@@ -48,16 +47,17 @@ xr2u7 r2n14 r2n15 vss sky130_fd_pr__res_high_po_5p73 l=8.2
 xr2u8 r2n15 r2n16 vss sky130_fd_pr__res_high_po_5p73 l=8.2
 xr2u9 r2n16 e3 vss sky130_fd_pr__res_high_po_5p73 l=8.2
 
-* compensation, lvt gate stays inverted with vg at least 0.9 v below vdd; mim is drawn above it
-xcg1 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcg2 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcg3 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcg4 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcg5 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcg6 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcg7 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcg8 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcm1 vg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* compensation, 45 pf
+* the lvt gate stays inverted because vg sits at least 1 v below vdd; the mim is drawn above it
+xcg1 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=55 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58  $ 4400 um2, about 33 pf inverted
+xcg2 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=55 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
+xcg3 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=55 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
+xcg4 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=55 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
+xcg5 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=55 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
+xcg6 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=55 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
+xcg7 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=55 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
+xcg8 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=55 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
+xcm1 vg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 6300 um2, about 12.6 pf, bottom plate on vdd
 xcm2 vg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm3 vg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm4 vg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -75,7 +75,7 @@ cw_e3 e3 vss 10f
 .ends bgr_core
 
 .subckt bgr_core_r10 top bottom sub
-xr1 top n1 sub sky130_fd_pr__res_high_po_5p73 l=8.2
+xr1 top n1 sub sky130_fd_pr__res_high_po_5p73 l=8.2  $ about 537 ohm a unit
 xr2 n1 n2 sub sky130_fd_pr__res_high_po_5p73 l=8.2
 xr3 n2 n3 sub sky130_fd_pr__res_high_po_5p73 l=8.2
 xr4 n3 n4 sub sky130_fd_pr__res_high_po_5p73 l=8.2
