@@ -1,17 +1,17 @@
 .subckt bgr_core vdd vss vg va vb vref
 * current mirror
-xm1a va vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ vsdsat 0.11 v at ss, -40 c, gm 0.12 ms at 10 ua; 400 um2 a branch for flicker noise
-xm1b va vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xm1c va vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xm1d va vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xm2a vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ four fingers as m1
-xm2b vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xm2c vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xm2d vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xm3a vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ four fingers as m1; l=5 keeps the output conductance low for dc psrr
-xm3b vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xm3c vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xm3d vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=5 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm1a va vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ vsdsat 0.13 v at ss, -40 c; long and 800 um2 a branch for low gm and flicker noise
+xm1b va vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm1c va vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm1d va vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm2a vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ four fingers as m1
+xm2b vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm2c vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm2d vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm3a vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ four fingers as m1; long l keeps the output conductance low for dc psrr
+xm3b vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm3c vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm3d vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * pnp stack
 xq1 vss vss va sky130_fd_pr__pnp_05v5_W3p40L3p40
