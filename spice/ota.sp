@@ -60,16 +60,16 @@ xm8 s8 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=12 nf=1 ad=29.0 as=29.0 pd
 
 * pmos mirror
 xm9c p1 vcp s9 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ l 1.5 for output resistance
-xm9 s9 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ strong inversion, low gm, long l for output resistance
+xm9 s9 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=8 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ strong inversion, low gm, long l for output resistance
 xm10c out vcp s10 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ l 1.5 for output resistance
-xm10 s10 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ strong inversion, low gm, long l for output resistance
+xm10 s10 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=8 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ strong inversion, low gm, long l for output resistance
 
 * bias
 xmbn_1 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the nmos cascode gate
 xmbn_2 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ second unit of the diode
-xmbt_sink vtp ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the diode, 2.5 uA
+xmbt_sink vtp ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the diode, 2.5 ua
 xmbt vtp vtp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ tail unit
-xmbc_sink vcp ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the diode, 2.5 uA
+xmbc_sink vcp ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the diode, 2.5 ua
 xmbc vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the pmos cascode gate
 
 * wire loads
