@@ -46,12 +46,12 @@ A ``dc temp`` sweep run after ``tran ... uic`` in the same ngspice session gave 
 R2 count follows the OTA offset
 -------------------------------
 
-Each millivolt of OTA offset moves VREF by about 9 mV, so the R2 count for the least typical box TC moved between 89 and 90 as the OTA changed. It was swept again once the OTA and mirrors were final (tc bench at tt: 29.1 ppm/°C at 88 units, 20.0 at 89, 24.1 at 90) and fixed at 89.
+Each millivolt of OTA offset moves VREF by about 9 mV, so the R2 count for the least typical box TC moved between 89 and 90 as the OTA changed. It was swept again once the OTA and mirrors were final (tc bench at tt: 30.5 ppm/°C at 88 units, 21.3 at 89, 23.6 at 90) and fixed at 89.
 
 Noise over the row at first integration
 ---------------------------------------
 
-The whole reference first gave 315 nV/√Hz at 10 kHz (noise bench, tt). The noise budget had no term for the PNPs' flicker noise. The kit's pnp_05v5 model has af = 1.3, and Q1, one unit at 10 µA, alone gives about 165 nV/√Hz, with Q2's eight units another 120. Two changes brought the total to 292 nV/√Hz: M1 to M3 went from L 5 to L 10 (lower gm and twice the gate area), and the OTA tail went from 40 to 50 µA. The supply current rose to 152 µA against the 160 µA row. The stretch figure of 200 nV/√Hz is out of reach with one PNP unit in Q1.
+The whole reference first gave 315 nV/√Hz at 10 kHz (noise bench, tt). The noise budget had no term for the PNPs' flicker noise. The kit's pnp_05v5 model has af = 1.3, and Q1, one unit at 10 µA, alone gives about 165 nV/√Hz, with Q2's eight units another 120. Two changes brought the total to 293 nV/√Hz: M1 to M3 went from L 5 to L 10 (lower gm and twice the gate area), and the OTA tail went from 40 to 50 µA. The supply current rose to 152 µA against the 160 µA row. The stretch figure of 200 nV/√Hz is out of reach with one PNP unit in Q1.
 
 Missing devices in the noise shares
 -----------------------------------

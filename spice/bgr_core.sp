@@ -1,17 +1,17 @@
 .subckt bgr_core vdd vss vg va vb vref
 * current mirror
-xm1a va vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ vsdsat 0.13 v at ss, -40 c; long and 800 um2 a branch for low gm and flicker noise
-xm1b va vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xm1c va vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xm1d va vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xm2a vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ four fingers as m1
-xm2b vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xm2c vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xm2d vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xm3a vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ four fingers as m1; long l keeps the output conductance low for dc psrr
-xm3b vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xm3c vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xm3d vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm1a va vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ long and 1600 um2 a branch for low gm and flicker noise; wide so that m3 stays saturated at 125 c and 1.62 v
+xm1b va vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xm1c va vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xm1d va vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xm2a vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ four fingers as m1
+xm2b vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xm2c vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xm2d vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xm3a vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ four fingers as m1; long l keeps the output conductance low for dc psrr
+xm3b vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xm3c vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xm3d vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 * pnp stack
 xq1 vss vss va sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -29,7 +29,7 @@ xq3 vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xr1 vb e2 vss bgr_core_r10  $ ten units, 10 ua at 27 c
 
 * r2
-xr2s1 vref r2n1 vss bgr_core_r10  $ 89 units, least box tc at tt
+xr2s1 vref r2n1 vss bgr_core_r10  $ 90 units, least box tc at tt
 xr2s2 r2n1 r2n2 vss bgr_core_r10
 xr2s3 r2n2 r2n3 vss bgr_core_r10
 xr2s4 r2n3 r2n4 vss bgr_core_r10
@@ -37,15 +37,7 @@ xr2s5 r2n4 r2n5 vss bgr_core_r10
 xr2s6 r2n5 r2n6 vss bgr_core_r10
 xr2s7 r2n6 r2n7 vss bgr_core_r10
 xr2s8 r2n7 r2n8 vss bgr_core_r10
-xr2u1 r2n8 r2n9 vss sky130_fd_pr__res_high_po_5p73 l=8.2
-xr2u2 r2n9 r2n10 vss sky130_fd_pr__res_high_po_5p73 l=8.2
-xr2u3 r2n10 r2n11 vss sky130_fd_pr__res_high_po_5p73 l=8.2
-xr2u4 r2n11 r2n12 vss sky130_fd_pr__res_high_po_5p73 l=8.2
-xr2u5 r2n12 r2n13 vss sky130_fd_pr__res_high_po_5p73 l=8.2
-xr2u6 r2n13 r2n14 vss sky130_fd_pr__res_high_po_5p73 l=8.2
-xr2u7 r2n14 r2n15 vss sky130_fd_pr__res_high_po_5p73 l=8.2
-xr2u8 r2n15 r2n16 vss sky130_fd_pr__res_high_po_5p73 l=8.2
-xr2u9 r2n16 e3 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr2s9 r2n8 e3 vss bgr_core_r10
 
 * compensation, 45 pf
 * the lvt gate stays inverted because vg sits at least 1 v below vdd; the mim is drawn above it
