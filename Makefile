@@ -12,11 +12,20 @@ pytest:
 signoff:
 	signoff run $(CONFIG)
 
-# the whole reference at typical, one bench after another
+# the whole reference at typical, then the table of its rows; a bench that
+# leaves no table fails, a missed row is shown in the table
 typical:
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@status=0; \
+	for bench in $(BENCHES); do \
+	  rm -rf build/signoff/lanrefbias.sim.$$bench; \
+	  signoff sim $(CONFIG) $$bench --corner tt > /dev/null; \
+	done; \
+	for bench in $(BENCHES); do tail -n +3 build/signoff/lanrefbias.sim.$$bench/spec/table.md || status=1; done; \
+	exit $$status
 
+# datasheet curves, from the tc bench at each corner
 plots:
+	@for corner in tt ss ff; do signoff sim $(CONFIG) tc --corner $$corner --out build/signoff/plots_$$corner >/dev/null; done
 	python3 doc/plots.py
 
 clean:

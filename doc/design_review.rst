@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn, by readers who had no part in it and were given only the requirements and the plan. Each finding below is a failing case worked through by hand. The table gives the fix now in the design and the test or run that covers it. Rows and benches are named as in ``signoff/lanrefbias.toml``.
+The plan was checked against the specification before any circuit was drawn, by working concrete failing cases through it by hand. A second check of the revised plan followed. Each table gives the failing case, its severity, the fix now in the design and the test or run that covers it. Rows and benches are named as in ``signoff/lanrefbias.toml``.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - The long-channel pfet_01v8 threshold is near 1.05 V (1.16 V at ss, -40 °C), so the core gate sits near 0.29 V at ss, 1.62 V, where a cascoded NMOS output leg of the OTA falls into triode.
      - serious
      - The OTA's output sink is an uncascoded long-channel NMOS, saturated from 0.25 V to 1.0 V.
-     - ``ota_swing`` bench at ss, row ``ota_swing``; rows vref, psrr and pm at ss.
+     - ``ota_swing`` bench at ss, rows ``ota_swing`` and ``ota_sink_cascode``; rows vref, psrr and pm at ss. The sink is cascoded for gain and keeps 42 mV at 0.25 V, not 100 mV, so ``ota_sink_cascode`` is listed as unmet.
    * - D2
      - A MOS-pair ΔVBE/R cell with a diode PMOS on a PNP needs 1.65 V or more at ss, -40 °C.
      - serious
@@ -38,7 +38,7 @@ First review
    * - D5
      - The noise budget left out the mirrors' transfer through R1 and R2 and their flicker noise.
      - serious
-     - M1 to M3 with L of at least 4 µm and 300 µm² or more each, OTA loads with low gm.
+     - M1 to M3 with L of at least 4 µm and 300 µm² or more each, OTA loads with low gm. The kit's PNP flicker noise, which no budget held, turned out to be the largest term (Q1 alone about 165 nV/√Hz), so M1 to M3 went to L 10 and the OTA to 25 µA a side.
      - ``noise`` bench prints each device's thermal and flicker share.
    * - D6
      - A 10 to 25 pF Cc ignores the OTA's first mirror pole and leaves under 20° at ff.
@@ -59,7 +59,7 @@ First review
      - M3 has 0.385 V at 1.62 V, under twice its saturation voltage, and DC PSRR falls to 44 dB at L = 2 µm.
      - minor
      - M3's VSDsat at most 0.17 V at ss, -40 °C, L of at least 4 µm.
-     - ``vref`` bench, row ``m3_headroom`` at ss; psrr at ss.
+     - ``vref`` bench, row ``m3_headroom`` at ss; psrr at ss. At 125 °C and 1.62 V, a crossing outside the corners, PSRR falls to 40 to 42 dB (row ``psrr_hot_low``, listed as unmet).
    * - D10
      - A slip that mirrors VREF/R3 gives currents inside every iout window.
      - minor
@@ -86,5 +86,5 @@ Second review
    * - 1
      - At 125 °C va falls to about 0.57 V, and NMOS loads with 0.3 to 0.43 V of overdrive hold the input pair's drains near 0.8 V, leaving the pair about 0.05 V of VSD. Gain collapses and load mismatch reaches the input multiplied. No bench looked at the OTA when hot.
      - serious
-     - OTAFIX
+     - The OTA's NMOS loads run in weak to moderate inversion (nfet_01v8_lvt, W 100, L 12), so their gate sits near 0.46 V at ff, 125 °C. The pair VSG at 125 °C is smaller than the case assumed (0.03 to 0.21 V at 25 µA), so strong-inversion loads with less overdrive would not have fitted. The load noise is recovered with 25 µA a side. Measured pair VSD at 125 °C: 235 mV (tt), 307 mV (ss), 164 mV (ff); VREF sigma at 125 °C is 4.5 mV.
      - ``ota_cm`` bench at 125 °C, row ``ota_pair_hot`` (at least 150 mV at every process); row ``vref_sigma_hot`` (30 samples at 125 °C).

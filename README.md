@@ -1,0 +1,83 @@
+# lanrefbias
+
+lanrefbias is a bandgap voltage and PTAT current reference for an application processor on SKY130 (sky130A). It supplies about 1.2 V to the chip's LDOs and four PTAT bias currents of 10 µA at 27 °C to its PLL charge pumps and thermal sensors, from a 1.62 to 1.98 V supply over -40 to 125 °C. Its headline figure is a VREF noise density of at most 300 nV/√Hz at 10 kHz.
+
+The voltage comes from a three-PMOS bandgap core (emitter ratio 8, 10 µA a branch) whose error amplifier is a low-noise symmetrical cascode OTA with a deep weak-inversion pfet_01v8_lvt input pair. A separate amplifier-forced ΔVBE/R reference biases the OTA and drives the bias outputs through pfet_01v8_lvt mirrors. Each self-biased loop has its own start-up circuit. Every block is a SPICE subcircuit under `spice/`, built from the PDK's devices only.
+
+```
+             +-------------+  pg   +-------------+
+             | startup_ref |------>|  ptat_ref   |----> iout0..iout3 (10 uA, PTAT)
+             |             |<------|             |
+             +-------------+  na   +--+-------+--+
+                                      |       |
+                               iota 5 uA      isu 1 uA
+                                      v       v
+             +-------------+  vg   +-----+   +--------------+
+  vref <-----|  bgr_core   |<------| ota |   | startup_core |
+             |             |--vb-->| inp |   |              |
+             |             |--va-->| inn |   |              |
+             +-------------+       +-----+   +------+-------+
+                    ^ va                            |
+                    +-- 1 uA while vref < 0.55 V ---+
+```
+
+## Blocks
+
+| Block | Ports | Function |
+|---|---|---|
+| `bgr_core` | vdd vss vg va vb vref | M1 to M3 (pfet_01v8, 4 × W 40 L 10 each), Q1 (1 unit) on va, R1 (10 units) over Q2 (8 units) at vb, R2 (90 units) over Q3 (1 unit) at vref, 45 pF Cc from vdd to vg |
+| `ota` | vdd vss inp inn out ibias | PMOS-input symmetrical cascode OTA, 25 µA a side, out rising with inp, biased from 5 µA into ibias |
+| `ptat_ref` | vdd vss pg na iota isu iout0 iout1 iout2 iout3 | amplifier-forced ΔVBE/R cell (R3 50 units), 5 µA into iota, 1 µA into isu, 10 µA into each iout |
+| `startup_ref` | vdd vss pg na | pulls pg down through a bounded current while na carries no current |
+| `startup_core` | vdd vss isu vref va | steers the 1 µA of isu into va while vref is below about 0.55 V, then into vss |
+| `lanrefbias` | vdd vss vref iout0 iout1 iout2 iout3 | top level, wires only |
+
+Resistors are res_high_po units of W 5.73 µm (about 537 Ω), so R2/R1 is a count ratio. R2 was set at typical for the least box temperature coefficient and is never changed per corner.
+
+## Results
+
+All figures below come from one run of `make signoff` (`signoff run signoff/lanrefbias.toml`) on 2026-12-25, on the schematic with estimated wire loads. Nothing is drawn or extracted yet. Corners: tt is 1.8 V and 27 °C, ss is 1.62 V and -40 °C with resistors and capacitors high, ff is 1.98 V and 125 °C with them low.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| VREF (V) | 1.14 to 1.26 at tt, 1.10 to 1.30 | 1.2250 | 1.2212 | 1.2228 |
+| each bias output held at 1.2 V (µA) | 8.5 to 11.5 at tt, 5.5 to 18 | 9.77 | 6.81 | 14.42 |
+| temperature coefficient, box, -40 to 125 °C (ppm/°C) | ≤ 50 (stretch 30) | 20.5 | 20.6 | 24.1 |
+| PSRR, worst from 1 Hz to 10 kHz (dB) | ≥ 45 | 57.7 | 52.5 | 60.3 |
+| noise at 10 kHz (nV/√Hz) | ≤ 300 at tt (stretch 200) | 297.9 | | |
+| VREF sigma, 30 mismatch samples at 27 °C (mV) | ≤ 16 | 4.42 | | |
+| bias output change over 1.62 to 1.98 V (%) | ≤ 3 | 0.87 | 0.70 | 1.40 |
+| VREF error 20 µs after a 10 µs ramp (%) | ≤ 1 | 1.0e-5 | 7.6e-6 | 9.7e-6 |
+| bias output error 20 µs after the ramp (%) | ≤ 1 | 0.0045 | 0.0006 | 0.0010 |
+| supply current, bias outputs excluded (µA) | ≤ 160 at tt | 152.1 | | |
+| phase margin, core loop and reference loop (°) | ≥ 45 | 57.6, 88.4 | 64.8, 88.3 | 53.6, 89.3 |
+| iout(125 °C)/iout(-40 °C) | 1.45 to 1.70 | 1.580 | 1.574 | 1.582 |
+
+Unmet items, each with its reason, are listed in `signoff/pending`, which CI prints. In short, the model (model_agreement) and the drawn and extracted core are not built yet, the OTA's cascoded sink keeps 42 mV instead of 100 mV at 0.25 V output, and PSRR falls to 40 to 42 dB at 125 °C and 1.62 V, a crossing outside the three corners. The curves of VREF and one bias output over temperature are in `doc/vref_temperature.png` (made by `make plots` from the tc bench).
+
+![VREF and iout0 over temperature](doc/vref_temperature.png)
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice and the sky130A PDK under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While items stay in `signoff/pending`, the verdict is `SIGNOFF OPEN`.
+
+Run the reference at typical and print the table of its rows:
+
+    make typical
+
+Run the tests (the measurement tests, then the whole sign-off):
+
+    make test
+
+`.ci/run` installs the Python packages that the project imports (numpy, matplotlib, pytest), prints `signoff/pending` and runs `make test`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `spice/` | one subcircuit a block, and the top level |
+| `benches/` | ngspice decks, with `fixture.sp` holding the supply feed and the loads that every whole-reference bench shares |
+| `measurement/` | box-method coefficient, worst picks, sweep and rawfile readers, run after the decks by `python3 -m measurement.post` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurement code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | design notes, the design review and the datasheet curves |
