@@ -61,4 +61,4 @@ ngspice names MOSFET noise generators ``onoise.DEVICE.SOURCE`` and the others ``
 M3 out of saturation when hot at low supply
 -------------------------------------------
 
-With M1 to M3 at four fingers of W 20 L 10, M3 kept VSD above VSDsat but not twice it at 125 °C and 1.62 V (vref bench at ff process, 1.62 V, 125 °C: VSD - 2 VSDsat = -75 mV). Its gds/I there is about 1.5 times that of M1, whose drain sits at va, so VREF follows vdd and PSRR fell to 34 dB (psrr bench, same conditions). The fingers are now W 40, which gives +52 mV and 41 dB there and costs about 5 nV/√Hz of noise at tt. The 45 dB row is still missed at 125 °C and 1.62 V (row psrr_hot_low). A wider M3 costs the noise row, so the remaining fix needs M1 and M2 to run at M3's drain voltage.
+With M1 to M3 at four fingers of W 20 L 10, M3 kept VSD above VSDsat but not twice it at 125 °C and 1.62 V (vref bench at ff process, 1.62 V, 125 °C: VSD - 2 VSDsat = -75 mV). Its gds/I there is about 1.5 times that of M1, whose drain sits at va, so VREF follows vdd and PSRR fell to 34 dB (psrr bench, same conditions). The fingers are now W 40, which gives +52 mV and 40.2 dB there and costs about 5 nV/√Hz of noise at tt. The 45 dB row is still missed at 125 °C and 1.62 V (row psrr_hot_low). A wider M3 costs the noise row, so the remaining fix needs M1 and M2 to run at M3's drain voltage.
