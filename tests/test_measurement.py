@@ -98,11 +98,20 @@ def test_noise_shares_split_thermal_and_flicker():
     plot = read_raw(CASES / "noise_two_resistors.raw")
     at_1k = {name: values[0] for name, values in plot.items()}
     shares = noise_shares(at_1k, at_1k["onoise_spectrum"])
-    total = 5.830951894845301e-09**2
+    total = 38e-18
     assert shares["r1"][0] == pytest.approx(9e-18 / total * 100)
     assert shares["r1"][1] == pytest.approx(16e-18 / total * 100)
     assert shares["r2"] == pytest.approx((9e-18 / total * 100, 0.0))
+    assert shares["m.x1.mn"] == pytest.approx((4e-18 / total * 100, 0.0))
     assert sum(sum(pair) for pair in shares.values()) == pytest.approx(100.0)
+
+
+def test_noise_shares_read_dotted_flicker():
+    plot = read_raw(CASES / "noise_two_resistors.raw")
+    at_100k = {name: values[1] for name, values in plot.items()}
+    shares = noise_shares(at_100k, at_100k["onoise_spectrum"])
+    assert shares["m.x1.mn"] == pytest.approx((5.0, 5.0))
+    assert set(shares) == {"r1", "r2", "m.x1.mn"}
 
 
 def test_truncated_rawfile_fails(tmp_path):
