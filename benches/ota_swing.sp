@@ -21,8 +21,8 @@ rservo err inp 1
 * vds - vdsat of the output branch at each end of the swing; for the pfets both read as magnitudes
 let least = 1e4
 let sink_least = 1e4
-foreach level 0.25 1.0
-  alter vforce dc = $level
+foreach level 250 1000
+  alter vforce dc = {$level}m
   op
   if abs(v(inp) - v(inn)) > 0.05
     echo "servo lost balance"
@@ -30,13 +30,13 @@ foreach level 0.25 1.0
   end
   foreach device xm6 xm6c
     let margin = (@m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1000
-    echo "{$device}_at_{$level}_mv = $&margin"
+    echo "{$device}_out{$level}_mv = $&margin"
     let least = min(least, margin)
     let sink_least = min(sink_least, margin)
   end
   foreach device xm10 xm10c
     let margin = (@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
-    echo "{$device}_at_{$level}_mv = $&margin"
+    echo "{$device}_out{$level}_mv = $&margin"
     let least = min(least, margin)
   end
 end

@@ -47,9 +47,14 @@ foreach device xmp1 xmp2
   echo "sat_{$device}_mv = $&margin"
   let ptat_margin_mv = min(ptat_margin_mv, margin)
 end
-foreach device xmpa0 xmpa1 xmpb0 xmpb1 xmpt xmota0 xmsu xmo0.xm0 xmo1.xm0 xmo2.xm0 xmo3.xm0
+foreach device xmpa0 xmpa1 xmpb0 xmpb1 xmpt xmota0 xmsu
   let margin = (abs(@m.xdut.xcell.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcell.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
   echo "sat_{$device}_mv = $&margin"
+  let ptat_margin_mv = min(ptat_margin_mv, margin)
+end
+foreach output xmo0 xmo1 xmo2 xmo3
+  let margin = (abs(@m.xdut.xcell.{$output}.xm0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcell.{$output}.xm0.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+  echo "sat_{$output}_mv = $&margin"
   let ptat_margin_mv = min(ptat_margin_mv, margin)
 end
 echo "ptat_margin_mv = $&ptat_margin_mv"
