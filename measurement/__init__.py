@@ -117,16 +117,15 @@ def noise_shares(contributions, total):
     """
     if not total > 0:
         raise MeasurementError("total noise is not positive")
-    devices = {name[len("onoise") + 1:] for name in contributions
-               if name[:7] in ("onoise_", "onoise.") and name != "onoise_spectrum"}
+    densities = {name[len("onoise") + 1:]: density for name, density in contributions.items()
+                 if name[:7] in ("onoise_", "onoise.") and name != "onoise_spectrum"}
     shares = {}
-    for body in devices:
+    for body, density in densities.items():
         cut = max(body.rfind("_"), body.rfind("."))
         device, source = body[:cut], body[cut + 1:]
-        if device not in devices:
+        if device not in densities:
             continue
-        name = next(prefix + body for prefix in ("onoise_", "onoise.") if prefix + body in contributions)
-        power = contributions[name] ** 2 / total**2 * 100
+        power = density**2 / total**2 * 100
         thermal, flicker = shares.get(device, (0.0, 0.0))
         if source == "1overf":
             flicker += power
