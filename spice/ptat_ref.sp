@@ -55,7 +55,7 @@ xm8 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8
 xm9 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends ptat_ref_output
 
-.subckt ptat_ref_cell vdd vss pg na nb nt iota isu iout0 iout1 iout2 iout3
+.subckt ptat_ref_cell vdd vss pg na nb nt iota isu icas iout0 iout1 iout2 iout3
 * branch sources, 2 ua each
 xmpa0 na pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit of every mirror, vdsat near 0.15 v
 xmpa1 na pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -94,6 +94,7 @@ xmota2 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 
 xmota3 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmota4 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsu isu pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcas icas pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half unit, 1 ua for the core's cascode bias
 
 * compensation
 xcc vdd pg sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ about 0.8 pf, the mirror gates add some 3 pf more
@@ -110,7 +111,7 @@ cw_nr3 nr3 vss 2f
 cw_nr4 nr4 vss 2f
 .ends ptat_ref_cell
 
-.subckt ptat_ref vdd vss pg na iota isu iout0 iout1 iout2 iout3
+.subckt ptat_ref vdd vss pg na iota isu icas iout0 iout1 iout2 iout3
 xamp vdd vss na nb nt pg ptat_ref_amp
-xcell vdd vss pg na nb nt iota isu iout0 iout1 iout2 iout3 ptat_ref_cell
+xcell vdd vss pg na nb nt iota isu icas iout0 iout1 iout2 iout3 ptat_ref_cell
 .ends ptat_ref
