@@ -1,10 +1,16 @@
 CONFIG := signoff/lanrefbias.toml
 BENCHES := vref tc psrr noise mismatch bias startup idd loop
 
-.PHONY: test pytest signoff typical plots clean
+.PHONY: deps test pytest signoff typical crossings plots clean
+
+# pinned python packages of the measurement code and the plots
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # the project's test command: measurement tests, then the whole sign-off
-test: pytest signoff
+test: deps
+	$(MAKE) pytest
+	$(MAKE) signoff
 
 pytest:
 	python3 -m pytest -q
@@ -13,15 +19,31 @@ signoff:
 	signoff run $(CONFIG)
 
 # the whole reference at typical, then the table of its rows; a bench that
-# leaves no table fails, a missed row is shown in the table
-typical:
+# leaves no table or a row that reads "not measured" fails, with the reason
+# from the bench's log, and a missed row is shown in the table
+typical: deps
 	@status=0; \
 	for bench in $(BENCHES); do \
 	  rm -rf build/signoff/lanrefbias.sim.$$bench; \
-	  signoff sim $(CONFIG) $$bench --corner tt > /dev/null; \
+	  mkdir -p build/typical; \
+	  signoff sim $(CONFIG) $$bench --corner tt > build/typical/$$bench.log 2>&1; \
 	done; \
-	for bench in $(BENCHES); do tail -n +3 build/signoff/lanrefbias.sim.$$bench/spec/table.md || status=1; done; \
+	for bench in $(BENCHES); do \
+	  table=build/signoff/lanrefbias.sim.$$bench/spec/table.md; \
+	  if [ ! -s $$table ]; then \
+	    echo "$$bench: no table; see build/typical/$$bench.log" >&2; status=1; continue; \
+	  fi; \
+	  tail -n +3 $$table; \
+	  if grep -q 'not measured' $$table; then \
+	    grep 'not measured' build/typical/$$bench.log >&2; status=1; \
+	  fi; \
+	done; \
 	exit $$status
+
+# the shortest benches at 40 crossings of process, temperature, supply and
+# passives, outside ci; writes doc/crossings.rst
+crossings:
+	python3 scripts/crossings.py run -j 8
 
 # datasheet curves, from the tc bench at each corner
 plots:
