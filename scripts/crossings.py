@@ -100,6 +100,7 @@ def write_configuration():
 
 
 ROW_LINE = re.compile(r"^row (\S+), (.+?): (.*)$")
+FIGURE = re.compile(r"^(\S+) (\S*) ?\((.*?)\) at ")
 
 
 def run_crossing(path, corner):
@@ -143,10 +144,15 @@ def write_report(results, rows, keys, commit):
     misses, unrun = [], []
     summary = {}
     for corner, code, found in results:
-        if code != 0 or not found:
+        judged = [status for status, _ in found.values() if not status.startswith("met")]
+        # signoff sim exits 1 on a miss, so a failed exit with every row met is a crash
+        if not found or (code != 0 and not judged):
             unrun.append((corner, code))
         for name, (status, detail) in found.items():
-            entry = summary.setdefault(name, {"met": 0, "missed": [], "other": []})
+            entry = summary.setdefault(name, {"met": 0, "missed": [], "other": [], "figures": []})
+            figure = FIGURE.match(detail)
+            if figure:
+                entry["figures"].append((float(figure[1]), figure[2], figure[3], corner))
             if status.startswith("met"):
                 entry["met"] += 1
             elif status.startswith("missed"):
@@ -155,11 +161,21 @@ def write_report(results, rows, keys, commit):
                 entry["other"].append((corner, status, detail))
 
     lines += ["Rows", "----", "", ".. list-table::", "   :header-rows: 1", "",
-              "   * - Row", "     - Crossings met", "     - Missed", "     - Not measured"]
+              "   * - Row", "     - Limit", "     - Least (crossing)", "     - Greatest (crossing)",
+              "     - Met", "     - Missed", "     - Not measured"]
     for name in sorted(summary):
         entry = summary[name]
         stretch = " (stretch)" if about.get(name, {}).get("stretch") else ""
-        lines += [f"   * - ``{name}``{stretch}", f"     - {entry['met']}", f"     - {len(entry['missed'])}",
+        if entry["figures"]:
+            least = min(entry["figures"])
+            greatest = max(entry["figures"])
+            limit = least[2]
+            least_text = " ".join(filter(None, [f"{least[0]:.4g}", least[1], f"(``{least[3]}``)"]))
+            greatest_text = " ".join(filter(None, [f"{greatest[0]:.4g}", greatest[1], f"(``{greatest[3]}``)"]))
+        else:
+            limit = least_text = greatest_text = "none"
+        lines += [f"   * - ``{name}``{stretch}", f"     - {limit}", f"     - {least_text}",
+                  f"     - {greatest_text}", f"     - {entry['met']}", f"     - {len(entry['missed'])}",
                   f"     - {len(entry['other'])}"]
         misses += [(name, corner, detail) for corner, detail in entry["missed"]]
         misses += [(name, corner, f"{status}: {detail}") for corner, status, detail in entry["other"]]
