@@ -14,7 +14,7 @@ xamplifier vdd 0 vb va vg_drive iota ota
 vvg_probe vg_drive vg dc 0 ac 0
 ivg_probe 0 vg dc 0 ac 0
 xcore vdd 0 vg va vb vref icas bgr_core
-xcore_start vdd 0 isu vref va startup_core
+xcore_start vdd 0 isu vg va startup_core
 
 .control
 * Middlebrook's injections at each break: Tv = -v(drive)/v(load) with the series source,

@@ -16,6 +16,10 @@ end
 let vg_v = v(xdut.vg)
 echo "vg_v = $&vg_v"
 
+* m1 drain against vref, which the drain resistors hold near zero
+let drain_offset_mv = (v(xdut.xcore.d1) - v(vref))*1e3
+echo "drain_offset_mv = $&drain_offset_mv"
+
 * headroom of the vref-side mirror device, whose VSD is least at low supply
 let m3_vsd = @m.xdut.xcore.xm3a.msky130_fd_pr__pfet_01v8[vds]
 let m3_vsdsat = @m.xdut.xcore.xm3a.msky130_fd_pr__pfet_01v8[vdsat]
@@ -23,5 +27,11 @@ let m3_sat_mv = (m3_vsd - m3_vsdsat)*1e3
 let m3_margin_mv = (m3_vsd - 2*m3_vsdsat)*1e3
 echo "m3_sat_mv = $&m3_sat_mv"
 echo "m3_margin_mv = $&m3_margin_mv"
+
+* core start-up injector current into va: channel and drain junction, each taken in magnitude since their signs differ
+let inj_channel = @m.xdut.xcore_start.xminj.msky130_fd_pr__pfet_01v8_lvt[id]
+let inj_junction = @m.xdut.xcore_start.xminj.msky130_fd_pr__pfet_01v8_lvt[ibd]
+let core_start_leak_na = (abs(inj_channel) + abs(inj_junction))*1e9
+echo "core_start_leak_na = $&core_start_leak_na"
 .endc
 .end

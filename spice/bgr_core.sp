@@ -1,17 +1,67 @@
 .subckt bgr_core vdd vss vg va vb vref icas
 * current mirror
-xm1a va vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ long and 1600 um2 a branch for low gm and flicker noise; wide so that m3 stays saturated at 125 c and 1.62 v
-xm1b va vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xm1c va vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xm1d va vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xm2a vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ four fingers as m1
-xm2b vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xm2c vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xm2d vb vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xm1a d1 vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ long and 1600 um2 a branch for low gm and flicker noise; wide so that m3 stays saturated at 125 c and 1.62 v
+xm1b d1 vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xm1c d1 vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xm1d d1 vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xm2a d2 vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ four fingers as m1
+xm2b d2 vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xm2c d2 vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xm2d d2 vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xm3a vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ four fingers as m1; long l keeps the output conductance low for dc psrr
 xm3b vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xm3c vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xm3d vref vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+
+* drain resistors
+* each matches r2 at the core current, so m1 and m2 sit at vref's drain level and all three
+* mirror devices move alike with vdd; narrow units keep the pole at d1 and d2 well above the loop's crossover
+xrd1u0 d1 rd1n0 vss sky130_fd_pr__res_high_po_1p41 l=7.6  $ 23 units with the head-to-body ratio of an r2 unit, so the two track over temperature
+xrd1u1 rd1n0 rd1n1 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd1u2 rd1n1 rd1n2 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd1u3 rd1n2 rd1n3 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd1u4 rd1n3 rd1n4 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd1u5 rd1n4 rd1n5 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd1u6 rd1n5 rd1n6 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd1u7 rd1n6 rd1n7 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd1u8 rd1n7 rd1n8 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd1u9 rd1n8 rd1n9 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd1u10 rd1n9 rd1n10 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd1u11 rd1n10 rd1n11 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd1u12 rd1n11 rd1n12 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd1u13 rd1n12 rd1n13 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd1u14 rd1n13 rd1n14 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd1u15 rd1n14 rd1n15 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd1u16 rd1n15 rd1n16 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd1u17 rd1n16 rd1n17 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd1u18 rd1n17 rd1n18 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd1u19 rd1n18 rd1n19 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd1u20 rd1n19 rd1n20 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd1u21 rd1n20 rd1n21 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd1u22 rd1n21 va vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd2u0 d2 rd2n0 vss sky130_fd_pr__res_high_po_1p41 l=7.6  $ as rd1
+xrd2u1 rd2n0 rd2n1 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd2u2 rd2n1 rd2n2 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd2u3 rd2n2 rd2n3 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd2u4 rd2n3 rd2n4 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd2u5 rd2n4 rd2n5 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd2u6 rd2n5 rd2n6 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd2u7 rd2n6 rd2n7 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd2u8 rd2n7 rd2n8 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd2u9 rd2n8 rd2n9 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd2u10 rd2n9 rd2n10 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd2u11 rd2n10 rd2n11 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd2u12 rd2n11 rd2n12 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd2u13 rd2n12 rd2n13 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd2u14 rd2n13 rd2n14 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd2u15 rd2n14 rd2n15 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd2u16 rd2n15 rd2n16 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd2u17 rd2n16 rd2n17 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd2u18 rd2n17 rd2n18 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd2u19 rd2n18 rd2n19 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd2u20 rd2n19 rd2n20 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd2u21 rd2n20 rd2n21 vss sky130_fd_pr__res_high_po_1p41 l=7.6
+xrd2u22 rd2n21 vb vss sky130_fd_pr__res_high_po_1p41 l=7.6
 
 * pnp stack
 xq1 vss vss va sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -29,7 +79,7 @@ xq3 vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xr1 vb e2 vss bgr_core_r10  $ ten units, 10 ua at 27 c
 
 * r2
-xr2s1 vref r2n1 vss bgr_core_r10  $ 90 units, least box tc at tt
+xr2s1 vref r2n1 vss bgr_core_r10  $ 88 units, least box tc at tt
 xr2s2 r2n1 r2n2 vss bgr_core_r10
 xr2s3 r2n2 r2n3 vss bgr_core_r10
 xr2s4 r2n3 r2n4 vss bgr_core_r10
@@ -37,7 +87,14 @@ xr2s5 r2n4 r2n5 vss bgr_core_r10
 xr2s6 r2n5 r2n6 vss bgr_core_r10
 xr2s7 r2n6 r2n7 vss bgr_core_r10
 xr2s8 r2n7 r2n8 vss bgr_core_r10
-xr2s9 r2n8 e3 vss bgr_core_r10
+xr2u0 r2n8 r2u0 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr2u1 r2u0 r2u1 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr2u2 r2u1 r2u2 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr2u3 r2u2 r2u3 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr2u4 r2u3 r2u4 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr2u5 r2u4 r2u5 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr2u6 r2u5 r2u6 vss sky130_fd_pr__res_high_po_5p73 l=8.2
+xr2u7 r2u6 e3 vss sky130_fd_pr__res_high_po_5p73 l=8.2
 
 * compensation, 45 pf
 * the lvt gate stays inverted because vg sits at least 1 v below vdd; the mim is drawn above it
@@ -63,6 +120,8 @@ xmcas_in icas icas vss vss sky130_fd_pr__nfet_01v8 l=4 w=2 nf=1 ad=0.58 as=0.58 
 * wire loads
 cw_vg vg vss 20f
 cw_va va vss 10f
+cw_d1 d1 vss 10f
+cw_d2 d2 vss 10f
 cw_vb vb vss 10f
 cw_vref vref vss 20f
 cw_e2 e2 vss 10f

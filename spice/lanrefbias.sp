@@ -3,5 +3,5 @@ xreference vdd vss pg na iota isu icas iout0 iout1 iout2 iout3 ptat_ref
 xreference_start vdd vss pg na startup_ref
 xamplifier vdd vss vb va vg iota ota
 xcore vdd vss vg va vb vref icas bgr_core
-xcore_start vdd vss isu vref va startup_core
+xcore_start vdd vss isu vg va startup_core
 .ends lanrefbias

@@ -1,11 +1,26 @@
-.subckt startup_core vdd vss isu vref va
-* sink
-xmsink isu vref vss vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ takes half the current at vref 0.46 v (ff) to 0.62 v (ss)
+.subckt startup_core vdd vss isu vg va
+* core current sense
+xmsense ns vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a tenth of an m1 finger, 0.25 ua at 10 ua in the core
+xmsense_d ns ns vss vss sky130_fd_pr__nfet_01v8 l=4 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* isu sink
+* eight times the sense current takes all of isu once the core carries 2 to 4 ua, well under its least operating current of 6.8 ua
+xmsteal isu ns vss vss sky130_fd_pr__nfet_01v8 l=4 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* injector gate, pulled low while isu stands high
+* the inverter trips two vgs up, above any vbe, so that va cannot hold isu high through the injector once the sink draws it down
+xmpu0 pu vss vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpu1 ng vss pu vdd sky130_fd_pr__pfet_01v8 l=20 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xminv ng isu ninv vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminv_d ninv ninv vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * injector into va
 * the well is tied to vdd because isu falls below va once the sink is on, and a well on isu would forward bias the drain junction
-xminj va vref isu vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide lvt holds isu 0.3 v below vdd at ss while the sink takes over
+xminj va ng isu vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * wire loads
 cw_isu isu vss 5f
+cw_ns ns vss 5f
+cw_ng ng vss 5f
+cw_ninv ninv vss 2f
 .ends startup_core
