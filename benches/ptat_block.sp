@@ -4,8 +4,8 @@ ptat_ref with its start-up circuit alone, currents and headroom
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
-xdut vdd 0 pg na iota isu icas iout0 iout1 iout2 iout3 ptat_ref
-xstart vdd 0 pg na startup_ref
+xdut vdd 0 pg na iota isu iout0 iout1 iout2 iout3 ptat_ref
+xstart vdd 0 pg startup_ref
 
 * consumers: the outputs held at 1.2 V, the OTA's bias diode, the core start-up's sink
 vhold0 iout0 0 1.2
@@ -14,7 +14,6 @@ vhold2 iout2 0 1.2
 vhold3 iout3 0 1.2
 xota_bias iota iota 0 0 sky130_fd_pr__nfet_01v8_lvt l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstart_sink isu isu 0 0 sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcas_sink icas icas 0 0 sky130_fd_pr__nfet_01v8 l=4 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 op

@@ -1,4 +1,4 @@
-.subckt bgr_core vdd vss vg va vb vref icas
+.subckt bgr_core vdd vss vg va vb vref
 * current mirror
 xm1a d1 vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ long and 1600 um2 a branch for low gm and flicker noise; wide so that m3 stays saturated at 125 c and 1.62 v
 xm1b d1 vg vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
@@ -113,9 +113,6 @@ xcm4 vg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm5 vg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm6 vg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm7 vg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* cascode bias input
-xmcas_in icas icas vss vss sky130_fd_pr__nfet_01v8 l=4 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads
 cw_vg vg vss 20f

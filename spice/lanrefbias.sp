@@ -1,7 +1,7 @@
 .subckt lanrefbias vdd vss vref iout0 iout1 iout2 iout3
-xreference vdd vss pg na iota isu icas iout0 iout1 iout2 iout3 ptat_ref
-xreference_start vdd vss pg na startup_ref
+xreference vdd vss pg na iota isu iout0 iout1 iout2 iout3 ptat_ref
+xreference_start vdd vss pg startup_ref
 xamplifier vdd vss vb va vg iota ota
-xcore vdd vss vg va vb vref icas bgr_core
+xcore vdd vss vg va vb vref bgr_core
 xcore_start vdd vss isu vg va startup_core
 .ends lanrefbias

@@ -1,15 +1,15 @@
 .subckt ptat_ref_amp vdd vss na nb nt pg
 * input pair, weak inversion
-xmn1 pg na ns vss sky130_fd_pr__nfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ low vgs keeps the tail saturated at ss, -40 c
-xmn2 nd nb ns vss sky130_fd_pr__nfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmn1 pg na ns vss sky130_fd_pr__nfet_01v8_lvt l=6 w=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ low vgs keeps the tail saturated at ss, -40 c; 360 um2 because each mv of offset moves the outputs by 1.8 %
+xmn2 nd nb ns vss sky130_fd_pr__nfet_01v8_lvt l=6 w=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * mirror load
-xmp1 nd nd vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ current density of the output mirror, so little systematic offset
-xmp2 pg nd vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp1 nd nd vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ w/l of the tail source, so that with pg low the load still carries the whole tail and the amplifier cannot latch there
+xmp2 pg nd vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * tail
-xmnd nt nt vss vss sky130_fd_pr__nfet_01v8 l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnt ns nt vss vss sky130_fd_pr__nfet_01v8 l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ low vdsat at 0.5 ua
+xmnd nt nt vss vss sky130_fd_pr__nfet_01v8 l=4 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmnt ns nt vss vss sky130_fd_pr__nfet_01v8 l=4 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ low vdsat at 1 ua
 
 * wire loads
 cw_ns ns vss 5f
@@ -43,24 +43,24 @@ cw_n9 n9 vss 2f
 
 .subckt ptat_ref_output out pg vdd
 * ten mirror units, 10 ua at 27 c
-xm0 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm1 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm6 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm7 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm8 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm9 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm0 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm4 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm5 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm6 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm8 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm9 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends ptat_ref_output
 
-.subckt ptat_ref_cell vdd vss pg na nb nt iota isu icas iout0 iout1 iout2 iout3
+.subckt ptat_ref_cell vdd vss pg na nb nt iota isu iout0 iout1 iout2 iout3
 * branch sources, 2 ua each
-xmpa0 na pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit of every mirror, vdsat near 0.15 v
-xmpa1 na pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpb0 nb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpb1 nb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpa0 na pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit of every mirror, 32 um2 for matching, vdsat near 0.15 v
+xmpa1 na pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpb0 nb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpb1 nb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ptat resistor, vt ln(8) / 2 ua in fifty 537 ohm units
 xr3a nb nr1 vss ptat_ref_r10
@@ -81,23 +81,22 @@ xqb6 vss vss ne sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqb7 vss vss ne sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * amplifier tail bias
-xmpt nt pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half unit, 0.5 ua
+xmpt nt pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one unit, 1 ua, so the loop regenerates quickly once the start-up circuit lets go
 
 * outputs
 xmo0 iout0 pg vdd ptat_ref_output
 xmo1 iout1 pg vdd ptat_ref_output
 xmo2 iout2 pg vdd ptat_ref_output
 xmo3 iout3 pg vdd ptat_ref_output
-xmota0 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmota1 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmota2 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmota3 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmota4 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsu isu pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcas icas pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half unit, 1 ua for the core's cascode bias
+xmota0 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmota1 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmota2 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmota3 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmota4 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsu isu pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * compensation
-xcc vdd pg sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ about 0.8 pf, the mirror gates add some 3 pf more
+xcc vdd pg sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ about 0.8 pf, the mirror gates add some 6.5 pf more
 
 * wire loads
 cw_pg pg vss 40f
@@ -111,7 +110,7 @@ cw_nr3 nr3 vss 2f
 cw_nr4 nr4 vss 2f
 .ends ptat_ref_cell
 
-.subckt ptat_ref vdd vss pg na iota isu icas iout0 iout1 iout2 iout3
+.subckt ptat_ref vdd vss pg na iota isu iout0 iout1 iout2 iout3
 xamp vdd vss na nb nt pg ptat_ref_amp
-xcell vdd vss pg na nb nt iota isu icas iout0 iout1 iout2 iout3 ptat_ref_cell
+xcell vdd vss pg na nb nt iota isu iout0 iout1 iout2 iout3 ptat_ref_cell
 .ends ptat_ref

@@ -1,15 +1,32 @@
-.subckt startup_ref vdd vss pg na
-* weak pull-up
-xmpu0 sm vss vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ two longest devices in series, under 0.5 ua at ff
-xmpu1 sn vss sm vdd sky130_fd_pr__pfet_01v8 l=20 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.subckt startup_ref vdd vss pg
+* replica of one and a half branches
+xmr0 sn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr1 sn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr2 sn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* current sense on the emitter
-xmns sn na vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ overrides the pull-up once na reaches vbe at ff, 125 c
+* threshold sink
+* w is 0.5 because the w 0.42, l 20 nfet_01v8 gives no operating point at ss, -40 c
+xms0 sn vdd s1 vss sky130_fd_pr__nfet_01v8 l=20 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.14 to 0.56 ua over the crossings, so the replica trips at 90 to 380 na a branch
+xms1 s1 vdd s2 vss sky130_fd_pr__nfet_01v8 l=20 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms2 s2 vdd s3 vss sky130_fd_pr__nfet_01v8 l=20 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms3 s3 vdd s4 vss sky130_fd_pr__nfet_01v8 l=20 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms4 s4 vdd s5 vss sky130_fd_pr__nfet_01v8 l=20 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms5 s5 vdd s6 vss sky130_fd_pr__nfet_01v8 l=20 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms6 s6 vdd s7 vss sky130_fd_pr__nfet_01v8 l=20 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms7 s7 vdd s8 vss sky130_fd_pr__nfet_01v8 l=20 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms8 s8 vdd s9 vss sky130_fd_pr__nfet_01v8 l=20 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms9 s9 vdd s10 vss sky130_fd_pr__nfet_01v8 l=20 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms10 s10 vdd s11 vss sky130_fd_pr__nfet_01v8 l=20 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms11 s11 vdd vss vss sky130_fd_pr__nfet_01v8 l=20 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* inverter
+xmip sk sn vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmin sk sn vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * pull-down on pg
-xmnp pg sn vss vss sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ bounds the start-up current
+xmnp pg sk vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 4 to 16 ua with pg at vdd
 
 * wire loads
-cw_sm sm vss 2f
 cw_sn sn vss 5f
+cw_sk sk vss 2f
 .ends startup_ref
