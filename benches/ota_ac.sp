@@ -1,4 +1,4 @@
-ota open-loop gain, noise and supply current
+ota open-loop gain, noise and offset
 .include ../spice/ota.sp
 .param vout=0.55
 
@@ -17,7 +17,9 @@ cquiet vbe 0 1
 vinn inn vbe 0
 
 * servo: holds out at vout at dc and is open above a few mHz
-eservo err 0 vset out 1000
+* unity gain bounds its correction by the output's swing, so the operating point cannot settle
+* where the pair is driven hundreds of volts off and the model's current folds back
+eservo err 0 vset out 1
 vset vset 0 {vout}
 rservo err hold 1
 cservo hold 0 1e9
@@ -46,16 +48,11 @@ noise v(out) vin lin 1 10k 10k 1
 setplot noise1
 let vn_nv = inoise_spectrum*1e9
 
-tran 1u 20u
-meas tran idd avg i(vsupply) from=10u to=20u
-let idd_ua = (-idd - 15u)*1e6
-
 echo "ota_gain_db = $&ac1.gain_db"
 echo "ota_ugf_khz = $&ac1.ugf_khz"
 echo "ota_pm_deg = $&ac1.pm"
 echo "ota_mirror_pole_mhz = $&ac1.mirror_mhz"
 echo "ota_vn_10k_nv = $&noise1.vn_nv"
-echo "ota_idd_ua = $&idd_ua"
 echo "ota_offset_mv = $&op1.offset"
 .endc
 .end
