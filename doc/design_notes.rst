@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix now in the design. Figures name the bench and corner that showed them.
+Each entry is a failure met while the design was built, with its cause and the fix now in the design. Figures name the bench and corner that showed them.
 
 OTA input pair out of saturation when hot
 ------------------------------------------
@@ -46,7 +46,7 @@ A ``dc temp`` sweep run after ``tran ... uic`` in the same ngspice session gave 
 R2 count follows the OTA offset
 -------------------------------
 
-Each millivolt of OTA offset moves VREF by about 9 mV, so the R2 count for the least typical box TC moved between 89 and 90 as the OTA changed. It was swept again once the OTA and mirrors were final (tc bench at tt: 30.5 ppm/°C at 88 units, 21.3 at 89, 23.6 at 90) and fixed at 89.
+Each millivolt of OTA offset moves VREF by about 9 mV, so the R2 count for the least typical box TC moved between 89 and 90 as the OTA changed. It was swept again once the OTA and mirrors were final (tc bench at tt: 30.5 ppm/°C at 88 units, 21.3 at 89, 23.6 at 90) and fixed at 89 (the first cut's netlist held 90). With the drain resistors (below) I3/I1 rose by about 1.8 %, and the sweep gave 25.8 ppm/°C at 87 units, 19.0 at 88 and 26.9 at 89 (tc bench at tt), so R2 is now 88 units.
 
 Noise over the row at first integration
 ---------------------------------------
@@ -62,3 +62,43 @@ M3 out of saturation when hot at low supply
 -------------------------------------------
 
 With M1 to M3 at four fingers of W 20 L 10, M3 kept VSD above VSDsat but not twice it at 125 °C and 1.62 V (vref bench at ff process, 1.62 V, 125 °C: VSD - 2 VSDsat = -75 mV). Its gds/I there is about 1.5 times that of M1, whose drain sits at va, so VREF follows vdd and PSRR fell to 34 dB (psrr bench, same conditions). The fingers are now W 40, which gives +52 mV and 40.2 dB there and costs about 5 nV/√Hz of noise at tt. The 45 dB row is still missed at 125 °C and 1.62 V (row psrr_hot_low). A wider M3 costs the noise row, so the remaining fix needs M1 and M2 to run at M3's drain voltage.
+
+Start-up stalled on a slow ramp
+-------------------------------
+
+On a 1 ms supply ramp at tt the first cut's VREF was still 0.18 V 0.5 ms after the ramp (startup_slow bench, 85 to 99.97 % error). startup_ref's nfet sensed na, which reaches about 0.45 V while ptat_ref runs at a few nA, so the pull-down let go inside the wrong state. startup_ref now senses three replicas of ptat_ref's mirror unit (pfet_01v8_lvt W 8 L 4) on pg into a sink of twelve long nfet_01v8 in series, and an inverter holds the pull-down on until the branch current passes 92 to 374 nA over the 40 crossings. A sink of W 0.42 units found no operating point at ss, -40 °C, so the units are W 0.5.
+
+Core start-up held off by a charged vref
+----------------------------------------
+
+startup_core sensed vref, which a consumer's capacitor holds through a supply drop, so at sf, -40 °C the injector stayed off while the core restarted in a wrong state. It now senses a pfet_01v8 W 4 L 10 replica on vg into a diode, whose mirror (eight times) takes isu once the core carries 2 to 4 µA. In a first version the injector's gate followed isu directly, and va then held isu high through the injector, so the core settled with the injector on and drawing current out of va (52 mV VREF error, 263 ppm/°C at ff). An inverter on isu that trips two VGS up, above any VBE, now drives the injector's gate.
+
+Cascode bias that does not track
+--------------------------------
+
+To give M1 and M2 the VSD of M3, cascodes under them were first biased from an nfet follower on vref. The follower's VGS and the pfet cascode's VSG drift about 150 mV apart from -40 to 125 °C, which left M1's drain 63 to 122 mV above vref when cold and PSRR at ff, 125 °C, 1.62 V at 41 dB. A unity-gain buffer of vref with an lvt level shift at the cascode's current density tracked (drains within -11 to +3 mV of vref, 53 to 57 dB at 125 °C and 1.62 V), but it added 1.2 µA, fourteen devices and a positive path from vref to the drains, and raised the noise to 299.7 nV/√Hz. Drain resistors equal to R2 replaced it. Because va = vb = VBE(Q1) = VBE(Q3) at balance, the drains sit at vref's level at every corner with no current and no bias, and PSRR at 125 °C and 1.62 V is 59.2 dB at tt (psrr bench).
+
+Phase margin lost to the drain resistors
+----------------------------------------
+
+Drain resistors of 88 wide units (W 5.73 µm) brought the core loop's phase margin from 57.6° to 52.6° at tt and to 46.7° at sf, 125 °C, 1.98 V, passives low (loop bench), from the pole of their own capacitance at the drains. Units of W 1.41 µm with the same head-to-body ratio have about 15 times less capacitance, and the margin came back to 56.8° at tt with the first cut's OTA.
+
+OTA input pair out of saturation at fs when hot
+-----------------------------------------------
+
+At fs and 125 °C the pair's drains sit at the NMOS loads' VGS, which the fast NMOS does not lower enough against the slow PMOS pair's small VSG, so the pair kept 71 to 81 mV (ota_cm bench). Bleed sinks gated from the bias diode now take 23.75 µA of each 33.75 µA pair half, and the loads (W 75 L 6) run at 10 µA. The pair keeps 159 mV or more at every hot crossing, the OTA's gain is 86.3 dB at tt and its input noise 11.8 nV/√Hz (ota_ac bench).
+
+False operating point of the OTA bench
+--------------------------------------
+
+With the bleed sinks, the ota_ac bench's servo (gain 1,000) let the operating point settle at fs, 125 °C, 1.98 V with inp near -1,370 V, where the model's current folds back, and its transient for the supply current stopped on a too-small time step at fs, -40 °C, 1.98 V. A clamp or a node set on the servo made the transient hang at tt. The servo now has unity gain, which bounds its correction by the output swing, and the bench runs no transient. The OTA's supply current is judged in the whole reference (idd bench).
+
+Latch in ptat_ref's amplifier
+-----------------------------
+
+With a 2 µA amplifier tail and the old mirror-load ratio, the operating point at ss found a stable state with pg at 0.17 V and 437 µA per output. The load now has the W/L of the tail source (W 20 L 10), and the tail is one full unit.
+
+Injector fault caught at ss only
+--------------------------------
+
+With the injector disabled, the core still starts through the OTA by itself at tt and ff within the 20 µs, and misses only at ss (startup row, 89.5 % error) and in the mismatch samples at ss. The fault is therefore judged on the startup row, which runs at every corner. The design is not changed to make the fault easier to catch.

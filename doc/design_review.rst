@@ -88,3 +88,130 @@ Second review
      - serious
      - The OTA's NMOS loads run in weak to moderate inversion (nfet_01v8_lvt, W 100, L 12), so their gate sits near 0.46 V at ff, 125 °C. The pair VSG at 125 °C is smaller than the case assumed (0.03 to 0.21 V at 25 µA), so strong-inversion loads with less overdrive would not have fitted. The load noise is recovered with 25 µA a side. Measured pair VSD at 125 °C: 235 mV (tt), 307 mV (ss), 164 mV (ff); VREF sigma at 125 °C is 4.5 mV.
      - ``ota_cm`` bench at 125 °C, row ``ota_pair_hot`` (at least 150 mV at every process); row ``vref_sigma_hot`` (30 samples at 125 °C).
+
+Review of the first cut
+-----------------------
+
+The first cut's netlists and waveforms were run at 40 crossings (tt, ss, ff, sf and fs, each at -40 and 125 °C, 1.62 and 1.98 V, passives high and low), with slow ramps and supply drops at some of them. Each case below is mended at its cause and kept as a row or a bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - R1
+     - On a 1 ms ramp at tt both self-biased loops stay near zero current until about 0.5 ms after the ramp. startup_ref released once na passed about 0.45 V, inside the wrong state, and startup_core had no isu from the stalled reference.
+     - serious
+     - startup_ref senses three replicas of ptat_ref's mirror unit on pg into a long series sink and pulls pg down until the branch current passes 92 to 374 nA (all 40 crossings), against about 1.4 µA or more in operation (ss). startup_core senses a replica of an M1 finger on vg.
+     - ``startup_slow`` bench, row ``startup_slow`` at every corner with 0 and 10 pF more on vref; crossing run.
+   * - R2
+     - After a supply drop at sf, -40 °C, 1.62 V, vref stayed at 0.53 V on its load, above the injector's threshold, so the core came back in a wrong state.
+     - serious
+     - startup_core senses the core's own current (pfet_01v8 W 4 L 10 on vg into a diode); while that is low, an inverter on isu turns the injector on. vref plays no part.
+     - ``startup_cycle`` bench, row ``startup_cycle`` (dips to 0 V and 0.8 V, 0 and 10 pF more on vref); row ``startup_mismatch`` (30 samples at ss); row ``core_start_leak`` (injector current into va at most 1 nA); fault ``injector_disabled``.
+   * - R3
+     - PSRR 39.8 to 43.1 dB at 125 °C and 1.62 V, because M3 keeps 0.40 V of VSD and M1, M2 about 1.2 V.
+     - serious
+     - Drain resistors RD1 and RD2 (23 units of res_high_po W 1.41 µm each, the resistance of R2) between M1 and va and between M2 and vb put the drains of M1 and M2 at vref's level at every corner. A cascode biased from vref was tried first and rejected (next table).
+     - Row ``psrr_hot_low`` at ss and ff; psrr at 125 °C and 1.62 V at tt, sf and fs in the crossing run; ``drain_offset_mv`` printed by the vref bench.
+   * - R4
+     - At fs and 125 °C the OTA's input pair keeps 71 to 81 mV of VSD, its gain falls to 62 dB and VREF's box coefficient reaches 37 to 41 ppm/°C.
+     - serious
+     - Bleed sinks copied from the OTA's bias take 23.75 µA of each 33.75 µA pair half, so the NMOS loads run at 10 µA with a lower gate voltage. The pair keeps at least 159 mV at every hot crossing.
+     - Row ``ota_pair_hot`` at tt, ss and ff; ota_cm, ota_ac and tc at every crossing.
+   * - R5
+     - Noise 297.9 nV/√Hz against 300 at tt; the repairs must not raise it.
+     - serious
+     - The OTA's input noise fell from 15.0 to 11.8 nV/√Hz with more pair current and quieter loads, for 8 µA less supply current in all.
+     - Row ``noise`` with each device's share.
+   * - R6
+     - Bias outputs spread 7.4 % (sigma/mean) over 30 samples at tt.
+     - serious
+     - ptat_ref's mirror units W 8 L 4 (were W 4 L 2), amplifier pair W 60 L 6 (W 8 L 2), its load W 20 L 10 (W 1 L 2), tail one full unit.
+     - Rows ``iout_sigma_0`` to ``iout_sigma_3`` (at most 3 %, 30 samples at tt).
+   * - R7
+     - The crossings were run by hand only.
+     - minor
+     - ``make crossings`` runs eleven benches at the 40 crossings and writes ``doc/crossings.rst``.
+     - That target, outside CI; each miss is listed in ``signoff/pending``.
+
+Review of the second revision
+-----------------------------
+
+The repairs above change the core's topology and the start-up circuits' ports, so the changed plan was checked twice, each time by a reviewer given only the specification and the plan. The first check was of a cascode under M1 and M2 with its gate one NMOS follower VGS below vref.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - C1
+     - The cascode's VSG and the follower's VGS do not track: the drain level of M1 and M2 against vref spreads 0.28 to 0.34 V between sf and fs at 125 °C and drifts 0.2 V over temperature, and PSRR at 125 °C and 1.62 V falls to 37.6 to 39.0 dB.
+     - serious
+     - The cascode was dropped for drain resistors equal to R2, whose voltage tracks vref's by construction.
+     - psrr at 125 °C and 1.62 V at every process (row ``psrr_hot_low`` and the crossing run); ``drain_offset_mv``.
+   * - C2
+     - With M1's and M2's drains a few tens of mV above M3's, M1 and M2 enter triode first and the loop holds a second state with vg low and vref near 1.6 V.
+     - serious
+     - Same fix: the resistors' drop grows with the current exactly as R2's does, so all three mirror devices leave saturation together.
+     - Startup rows at every corner and crossing.
+   * - C3
+     - A model that forces M1's and M2's drains to va and vb gets I3/I1 wrong by 1 to 1.9 % once the drains sit near vref (4.6 to 13 mV at VREF).
+     - serious
+     - The model's ratio bench must hold M1's and M2's drains at VBE + I·RD. The model is not built yet.
+     - Row ``model_agreement``, listed in ``signoff/pending``.
+   * - C4
+     - The supply-current budget still showed 87 µA against 152.7 µA measured.
+     - minor
+     - Budget restated from measurement below; each start-up circuit draws under 0.6 µA after release.
+     - Row ``idd`` at tt.
+   * - C5
+     - A short lvt replica leaks up to 1.2 µA at ff, 125 °C, 1.98 V, as much as its operating current.
+     - minor
+     - The replica and every mirror unit on pg are W 8 L 4.
+     - ``startup_slow`` and ``startup_cycle`` at every crossing.
+
+The second check was of the drain resistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - D1'
+     - The model section still forced M1's and M2's drains to va and vb (as C3).
+     - serious
+     - As C3.
+     - Row ``model_agreement``.
+   * - D2'
+     - Resistors of 88 units of W 5.73 µm place a pole near 5 MHz at the drains of M1 and M2, about 11° of lag at 1 MHz, leaving 46.7° at sf, 125 °C, 1.98 V, passives low.
+     - serious
+     - The resistors use W 1.41 µm units (23 a side, head-to-body ratio as R2's units), about 15 times less capacitance. The drains need only be within about 50 mV of vref.
+     - Row ``pm`` and the loop bench at every crossing.
+   * - D3'
+     - startup_ref's release window at hot fast-PMOS corners is only 34 times the replica's leakage with L 2 devices.
+     - minor
+     - Replicas at L 4 (leakage 3.7 nA/µm at fs, 125 °C).
+     - ``startup_slow`` and ``startup_cycle`` at every crossing; ``startup_mismatch``.
+   * - D4'
+     - vg reaches 0.97 to 1.0 V at ff and fs, 125 °C, 1.98 V, the top of the OTA's stated output range.
+     - minor
+     - None in this revision. The ota_ac bench holds out at 0.55 V, so the OTA's gain with out near 1.0 V is not measured alone; VREF, PSRR and the phase margin at those crossings come from the whole reference.
+     - vg_v printed by the vref bench at every crossing; not judged by a row.
+   * - D5'
+     - Resistor area: the drain resistors add poly area to the core.
+     - minor
+     - Narrow units add about 800 µm² of poly in all. Placing them is part of the layout.
+     - Area printed with the layout.

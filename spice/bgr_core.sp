@@ -96,9 +96,9 @@ xr2u5 r2u4 r2u5 vss sky130_fd_pr__res_high_po_5p73 l=8.2
 xr2u6 r2u5 r2u6 vss sky130_fd_pr__res_high_po_5p73 l=8.2
 xr2u7 r2u6 e3 vss sky130_fd_pr__res_high_po_5p73 l=8.2
 
-* compensation, 45 pf
+* compensation, about 53 pf
 * the lvt gate stays inverted because vg sits at least 1 v below vdd; the mim is drawn above it
-xcg1 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=55 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58  $ 4400 um2, about 33 pf inverted
+xcg1 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=55 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58  $ 5500 um2, about 41 pf inverted
 xcg2 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=55 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
 xcg3 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=55 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
 xcg4 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=55 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
@@ -106,6 +106,8 @@ xcg5 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=55 nf=1 ad=15.95 as=15.95
 xcg6 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=55 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
 xcg7 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=55 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
 xcg8 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=55 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
+xcg9 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=55 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
+xcg10 vdd vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=55 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
 xcm1 vg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 6300 um2, about 12.6 pf, bottom plate on vdd
 xcm2 vg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm3 vg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -98,10 +98,12 @@ xtail tail vtp vdd ota_tail
 
 * bleed sinks
 * each takes 23.75 ua of the 33.75 ua pair half, so the loads run at 10 ua. the low load vgs keeps
-* the pair drains low when hot at fs, and the low load gm cuts the load and mirror noise. the bleed
-* and the tail are both copies of the ibias diode, so the bleed stays below the pair current.
-xbleed_p d1 ibias vss ota_bleed
-xbleed_n d2 ibias vss ota_bleed
+* the pair drains low when hot at fs, and the low load gm cuts the load and mirror noise.
+* the bleed gate is a copy of the tail's own bias, so the bleed cannot run ahead of a slow pmos tail
+* while the bias comes up; gated from ibias it pulled the pair's drains and tail down at start-up,
+* and the pair's gate capacitance dragged va and vb below ground at fs, 125 c
+xbleed_p d1 vbl vss ota_bleed
+xbleed_n d2 vbl vss ota_bleed
 
 * nmos loads and mirrors
 xm3c d1 ibias s3 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ weak inversion, l 2 for output resistance
@@ -124,6 +126,8 @@ xmbn_1 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=10 nf=1 ad=0.87 as=
 xmbn_2 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ second unit of the diode
 xmbt_sink vtp ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the diode, 2.5 ua
 xmbt vtp vtp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail unit
+xmbl vbl vtp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail unit, 2.5 ua
+xmbl_diode vbl vbl vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one ibias diode unit at its own current
 xmbc_sink vcp ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the diode, 2.5 ua
 xmbc vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the pmos cascode gate
 
@@ -140,4 +144,5 @@ cw_s9 s9 vss 10f
 cw_s10 s10 vss 10f
 cw_vtp vtp vss 20f
 cw_vcp vcp vss 20f
+cw_vbl vbl vss 20f
 .ends ota

@@ -6,9 +6,8 @@ The voltage comes from a three-PMOS bandgap core (emitter ratio 8, 10 µA a bran
 
 ```
              +-------------+  pg   +-------------+
-             | startup_ref |------>|  ptat_ref   |----> iout0..iout3 (10 uA, PTAT)
-             |             |<------|             |
-             +-------------+  na   +--+-------+--+
+             | startup_ref |<----->|  ptat_ref   |----> iout0..iout3 (10 uA, PTAT)
+             +-------------+       +--+-------+--+
                                       |       |
                                iota 5 uA      isu 1 uA
                                       v       v
@@ -17,22 +16,22 @@ The voltage comes from a three-PMOS bandgap core (emitter ratio 8, 10 µA a bran
              |             |--vb-->| inp |   |              |
              |             |--va-->| inn |   |              |
              +-------------+       +-----+   +------+-------+
-                    ^ va                            |
-                    +-- 1 uA while vref < 0.55 V ---+
+                    ^ va                            |  senses vg
+                    +-- 1 uA while the core is off -+
 ```
 
 ## Blocks
 
 | Block | Ports | Function |
 |---|---|---|
-| `bgr_core` | vdd vss vg va vb vref | M1 to M3 (pfet_01v8, 4 × W 40 L 10 each), Q1 (1 unit) on va, R1 (10 units) over Q2 (8 units) at vb, R2 (90 units) over Q3 (1 unit) at vref, 45 pF Cc from vdd to vg |
-| `ota` | vdd vss inp inn out ibias | PMOS-input symmetrical cascode OTA, 25 µA a side, out rising with inp, biased from 5 µA into ibias |
+| `bgr_core` | vdd vss vg va vb vref | M1 to M3 (pfet_01v8, 4 × W 40 L 10 each), Q1 (1 unit) on va, R1 (10 units) over Q2 (8 units) at vb, R2 (88 units) over Q3 (1 unit) at vref, drain resistors RD1 and RD2 (each the resistance of R2) from M1 to va and from M2 to vb, 45 pF Cc from vdd to vg |
+| `ota` | vdd vss inp inn out ibias | PMOS-input symmetrical cascode OTA, 33.75 µA a side with 23.75 µA of it bled off below the pair, out rising with inp, biased from 5 µA into ibias |
 | `ptat_ref` | vdd vss pg na iota isu iout0 iout1 iout2 iout3 | amplifier-forced ΔVBE/R cell (R3 50 units), 5 µA into iota, 1 µA into isu, 10 µA into each iout |
-| `startup_ref` | vdd vss pg na | pulls pg down through a bounded current while na carries no current |
-| `startup_core` | vdd vss isu vref va | steers the 1 µA of isu into va while vref is below about 0.55 V, then into vss |
+| `startup_ref` | vdd vss pg | pulls pg down through a bounded current while a replica of ptat_ref's mirror unit carries less than about 0.1 to 0.4 µA |
+| `startup_core` | vdd vss isu vg va | steers the 1 µA of isu into va while a replica of an M1 finger shows the core off, then into vss |
 | `lanrefbias` | vdd vss vref iout0 iout1 iout2 iout3 | top level, wires only |
 
-Resistors are res_high_po units of W 5.73 µm (about 537 Ω), so R2/R1 is a count ratio. R2 was set at typical for the least box temperature coefficient and is never changed per corner.
+Resistors of R1 and R2 are res_high_po units of W 5.73 µm (about 537 Ω), so R2/R1 is a count ratio. R2 was set at typical for the least box temperature coefficient and is never changed per corner. Because Q1 and Q3 are single units at the same current and the OTA holds va equal to vb, the drain resistors place the drains of M1 and M2 at vref's level, so all three mirror devices see the same VSD and move alike with the supply. They are narrow units (W 1.41 µm) to keep their capacitance off the loop.
 
 ## Results
 
