@@ -68,7 +68,13 @@ Run the tests (the measurement tests, then the whole sign-off):
 
     make test
 
-`.ci/run` installs the Python packages that the project imports (numpy, matplotlib, pytest), prints `signoff/pending` and runs `make test`.
+Both targets first run `make deps`, which installs the pinned Python packages of `requirements.txt` (numpy, matplotlib, pytest). `make typical` fails, naming the reason, when a bench leaves no table or a row reads "not measured". `.ci/run` runs the same `make deps`, prints `signoff/pending` and runs `make test`.
+
+Run the shortest benches at the 40 crossings of process (tt, ss, ff, sf, fs), temperature (-40 and 125 °C), supply (1.62 and 1.98 V) and passives (high and low), eight at a time, and write `doc/crossings.rst` (about 10 minutes on 8 cores, outside CI):
+
+    make crossings
+
+It exits with an error when a crossing fails to run or a row is missed that `signoff/pending` does not list.
 
 ## Layout of the repository
 
@@ -79,4 +85,5 @@ Run the tests (the measurement tests, then the whole sign-off):
 | `measurement/` | box-method coefficient, worst picks, sweep and rawfile readers, run after the decks by `python3 -m measurement.post` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design notes, the design review and the datasheet curves |
+| `scripts/` | the crossing run (`make crossings`) |
+| `doc/` | design notes, the design review, the crossing report and the datasheet curves |
