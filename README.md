@@ -35,24 +35,33 @@ Resistors of R1 and R2 are res_high_po units of W 5.73 µm (about 537 Ω), so R2
 
 ## Results
 
-All figures below come from one run of `make signoff` (`signoff run signoff/lanrefbias.toml`) on 2026-12-25, on the schematic with estimated wire loads. Nothing is drawn or extracted yet. Corners: tt is 1.8 V and 27 °C, ss is 1.62 V and -40 °C with resistors and capacitors high, ff is 1.98 V and 125 °C with them low.
+All figures below come from one run of `make signoff` (`signoff run signoff/lanrefbias.toml`) on 2026-12-25, with the circuits and benches of the commit that adds this table, on the schematic with estimated wire loads. Nothing is drawn or extracted yet. Corners: tt is 1.8 V and 27 °C, ss is 1.62 V and -40 °C with resistors and capacitors high, ff is 1.98 V and 125 °C with them low.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| VREF (V) | 1.14 to 1.26 at tt, 1.10 to 1.30 | 1.2250 | 1.2212 | 1.2228 |
-| each bias output held at 1.2 V (µA) | 8.5 to 11.5 at tt, 5.5 to 18 | 9.77 | 6.81 | 14.42 |
-| temperature coefficient, box, -40 to 125 °C (ppm/°C) | ≤ 50 (stretch 30) | 20.5 | 20.6 | 24.1 |
-| PSRR, worst from 1 Hz to 10 kHz (dB) | ≥ 45 | 57.7 | 52.5 | 60.3 |
-| noise at 10 kHz (nV/√Hz) | ≤ 300 at tt (stretch 200) | 297.9 | | |
-| VREF sigma, 30 mismatch samples at 27 °C (mV) | ≤ 16 | 4.42 | | |
-| bias output change over 1.62 to 1.98 V (%) | ≤ 3 | 0.87 | 0.70 | 1.40 |
-| VREF error 20 µs after a 10 µs ramp (%) | ≤ 1 | 1.0e-5 | 7.6e-6 | 9.7e-6 |
-| bias output error 20 µs after the ramp (%) | ≤ 1 | 0.0045 | 0.0006 | 0.0010 |
-| supply current, bias outputs excluded (µA) | ≤ 160 at tt | 152.1 | | |
-| phase margin, core loop and reference loop (°) | ≥ 45 | 57.6, 88.4 | 64.8, 88.3 | 53.6, 89.3 |
-| iout(125 °C)/iout(-40 °C) | 1.45 to 1.70 | 1.580 | 1.574 | 1.582 |
+| VREF (V) | 1.14 to 1.26 at tt, 1.10 to 1.30 | 1.2236 | 1.2208 | 1.2207 |
+| each bias output held at 1.2 V (µA) | 8.5 to 11.5 at tt, 5.5 to 18 | 9.89 | 6.92 | 14.58 |
+| temperature coefficient, box, -40 to 125 °C (ppm/°C) | ≤ 50 (stretch 30) | 18.2 | 20.9 | 19.2 |
+| PSRR, worst from 1 Hz to 10 kHz (dB) | ≥ 45 | 67.6 | 59.1 | 67.3 |
+| PSRR at 125 °C and 1.62 V (dB) | ≥ 45 | | 58.9 | 61.7 |
+| noise at 10 kHz (nV/√Hz) | ≤ 300 at tt (stretch 200) | 283.9 | | |
+| VREF sigma, 30 mismatch samples at 27 °C and at 125 °C (mV) | ≤ 16 | 4.54, 5.06 | | |
+| bias output sigma/mean, 30 mismatch samples at 27 °C (%) | ≤ 3 | 2.13 to 2.39 | | |
+| bias output change over 1.62 to 1.98 V (%) | ≤ 3 | 0.39 | 0.31 | 0.65 |
+| VREF error 20 µs after a 10 µs ramp (%) | ≤ 1 | 6.3e-6 | 6.8e-6 | 1.8e-5 |
+| bias output error 20 µs after the ramp (%) | ≤ 1 | 0.0011 | 0.022 | 0.0016 |
+| VREF and bias outputs 200 µs after a 1 ms ramp, 0 and 10 pF more on vref (%) | ≤ 1 | 6.3e-6 | 6.8e-6 | 1.8e-5 |
+| the same 20 µs after a 100 µs drop to 0 V or 0.8 V (%) | ≤ 1 | 0.0020 | 0.030 | 0.0014 |
+| VREF error after the 10 µs ramp, worst of 30 mismatch samples (%) | ≤ 1 | | 5.3e-5 | |
+| core start-up current into va in operation (nA) | ≤ 1 | 0.0011 | 0.0008 | 0.013 |
+| supply current, bias outputs excluded (µA) | ≤ 160 at tt | 143.1 | | |
+| phase margin, core loop and reference loop (°) | ≥ 45 | 56.7, 70.1 | 62.0, 69.2 | 50.6, 70.4 |
+| OTA input pair VSD at 125 °C (mV) | ≥ 150 | 354 | 425 | 283 |
+| iout(125 °C)/iout(-40 °C) | 1.45 to 1.70 | 1.582 | 1.579 | 1.583 |
 
-Unmet items, each with its reason, are listed in `signoff/pending`, which CI prints. In short, the model (model_agreement) and the drawn and extracted core are not built yet, the OTA's cascoded sink keeps 42 mV instead of 100 mV at 0.25 V output, and PSRR falls to 40 to 42 dB at 125 °C and 1.62 V, a crossing outside the three corners. The curves of VREF and one bias output over temperature are in `doc/vref_temperature.png` (made by `make plots` from the tc bench).
+`make crossings` ran the shortest benches at 40 crossings of process (tt, ss, ff, sf and fs), temperature, supply and passives on the same day and commit as the table; every row was met at every crossing (least phase margin 49.8° at ff, 125 °C, 1.98 V, passives high; least PSRR at 125 °C and 1.62 V 56.8 dB; least OTA pair VSD when hot 179 mV at fs; box coefficient 18.7 to 26.4 ppm/°C). The report is `doc/crossings.rst`.
+
+Unmet items, each with its reason, are listed in `signoff/pending`, which CI prints. In short, the model (model_agreement) and the drawn and extracted core are not built yet, and the OTA's cascoded sink keeps 32.7 mV instead of 100 mV at 0.25 V output at ss. The curves of VREF and one bias output over temperature are in `doc/vref_temperature.png` (made by `make plots` from the tc bench at the same commit).
 
 ![VREF and iout0 over temperature](doc/vref_temperature.png)
 
