@@ -76,7 +76,7 @@ startup_core sensed vref, which a consumer's capacitor holds through a supply dr
 Cascode bias that does not track
 --------------------------------
 
-To give M1 and M2 the VSD of M3, cascodes under them were first biased from an nfet follower on vref. The follower's VGS and the pfet cascode's VSG drift about 150 mV apart from -40 to 125 °C, which left M1's drain 63 to 122 mV above vref when cold and PSRR at ff, 125 °C, 1.62 V at 41 dB. A unity-gain buffer of vref with an lvt level shift at the cascode's current density tracked (drains within -11 to +3 mV of vref, 53 to 57 dB at 125 °C and 1.62 V), but it added 1.2 µA, fourteen devices and a positive path from vref to the drains, and raised the noise to 299.7 nV/√Hz. Drain resistors equal to R2 replaced it. Because va = vb = VBE(Q1) = VBE(Q3) at balance, the drains sit at vref's level at every corner with no current and no bias, and PSRR at 125 °C and 1.62 V is 59.2 dB at tt (psrr bench).
+To give M1 and M2 the VSD of M3, cascodes under them were first biased from an nfet follower on vref. The follower's VGS and the pfet cascode's VSG drift about 150 mV apart from -40 to 125 °C, which left M1's drain 63 to 122 mV above vref when cold and PSRR at ff, 125 °C, 1.62 V at 41 dB. A unity-gain buffer of vref with an lvt level shift at the cascode's current density tracked (drains within -11 to +3 mV of vref, 53 to 57 dB at 125 °C and 1.62 V), but it added 1.2 µA, fourteen devices and a positive path from vref to the drains, and raised the noise to 299.7 nV/√Hz. Drain resistors equal to R2 replaced it. Because va = vb = VBE(Q1) = VBE(Q3) at balance, the drains sit at vref's level at every corner with no current and no bias, and PSRR at 125 °C and 1.62 V is 59.0 to 60.6 dB at tt and at least 56.8 dB at every process (crossing run).
 
 Phase margin lost to the drain resistors
 ----------------------------------------
@@ -101,4 +101,4 @@ With a 2 µA amplifier tail and the old mirror-load ratio, the operating point a
 Injector fault caught at ss only
 --------------------------------
 
-With the injector disabled, the core still starts through the OTA by itself at tt and ff within the 20 µs, and misses only at ss (startup row, 89.5 % error) and in the mismatch samples at ss. The fault is therefore judged on the startup row, which runs at every corner. The design is not changed to make the fault easier to catch.
+With the injector disabled, the core still starts through the OTA by itself at tt and ff within the 20 µs, and misses only at ss (startup row, 89.4 % error in the full sign-off run) and in the mismatch samples at ss. The fault is therefore judged on the startup row, which runs at every corner. The design is not changed to make the fault easier to catch.
