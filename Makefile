@@ -23,9 +23,9 @@ signoff:
 # from the bench's log, and a missed row is shown in the table
 typical: deps
 	@status=0; \
+	mkdir -p build/typical; \
 	for bench in $(BENCHES); do \
 	  rm -rf build/signoff/lanrefbias.sim.$$bench; \
-	  mkdir -p build/typical; \
 	  signoff sim $(CONFIG) $$bench --corner tt > build/typical/$$bench.log 2>&1; \
 	done; \
 	for bench in $(BENCHES); do \
