@@ -86,7 +86,17 @@ Drain resistors of 88 wide units (W 5.73 µm) brought the core loop's phase marg
 OTA input pair out of saturation at fs when hot
 -----------------------------------------------
 
-At fs and 125 °C the pair's drains sit at the NMOS loads' VGS, which the fast NMOS does not lower enough against the slow PMOS pair's small VSG, so the pair kept 71 to 81 mV (ota_cm bench). Bleed sinks gated from the bias diode now take 23.75 µA of each 33.75 µA pair half, and the loads (W 75 L 6) run at 10 µA. The pair keeps 159 mV or more at every hot crossing, the OTA's gain is 86.3 dB at tt and its input noise 11.8 nV/√Hz (ota_ac bench).
+At fs and 125 °C the pair's drains sit at the NMOS loads' VGS, which the fast NMOS does not lower enough against the slow PMOS pair's small VSG, so the pair kept 71 to 81 mV (ota_cm bench). Bleed sinks now take most of each pair half (about 25 µA of 35 µA at tt, ota_ac operating point), and the loads (W 75 L 6) run at 10 µA. In the OTA's first version with them, gated from the bias diode, the pair kept 159 mV or more at every hot crossing, the OTA's gain was 86.3 dB at tt and its input noise 11.8 nV/√Hz (ota_ac bench). The next entry moved their gate.
+
+Start-up lost at fs when hot to the OTA's bleed sinks
+-----------------------------------------------------
+
+The first crossing run of the closed schematic missed the startup row at the four fs, 125 °C crossings (88 to 89 % error) and startup_cycle there (up to 92 %). The bleed sinks, gated from the ibias diode, came on before the slow PMOS tail, whose bias node carries about 18 pF of gate (estimated from its area) and is charged by 2.5 µA. They pulled the pair's drains and tail down by about 1 V, and the pair's gate capacitance dragged va and vb to -0.6 V, so VREF reached its final value only near 50 µs. The bleed gate now comes from a diode fed by a copy of a tail unit, so the bleed can never run ahead of the tail. The second crossing run met every row, and the noise at tt fell to 283.9 nV/√Hz (full sign-off run).
+
+Phase margin at ff with the final OTA
+-------------------------------------
+
+With the bleed OTA's higher gain and gm, the core loop's phase margin fell to 46.6° at ff (loop bench). Two more lvt gate-capacitor units took Cc from 45 to about 53 pF, which gives 50.6° at ff and at least 49.8° over the 40 crossings (full sign-off run and crossing run), with no start-up row missed.
 
 False operating point of the OTA bench
 --------------------------------------

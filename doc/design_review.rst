@@ -121,7 +121,7 @@ The first cut's netlists and waveforms were run at 40 crossings (tt, ss, ff, sf 
    * - R4
      - At fs and 125 °C the OTA's input pair keeps 71 to 81 mV of VSD, its gain falls to 62 dB and VREF's box coefficient reaches 37 to 41 ppm/°C.
      - serious
-     - Bleed sinks copied from the OTA's bias take 23.75 µA of each 33.75 µA pair half, so the NMOS loads run at 10 µA with a lower gate voltage. The pair keeps at least 159 mV at every hot crossing.
+     - Bleed sinks take about 25 µA of each 35 µA pair half at tt, so the NMOS loads run at 10 µA with a lower gate voltage. Their gate is a copy of the tail's bias, so they cannot outrun the tail while the bias comes up. The pair keeps at least 179 mV at every hot crossing (crossing run).
      - Row ``ota_pair_hot`` at tt, ss and ff; ota_cm, ota_ac and tc at every crossing.
    * - R5
      - Noise 297.9 nV/√Hz against 300 at tt; the repairs must not raise it.

@@ -97,7 +97,7 @@ xpair_n d2 inn tail ota_pair_half
 xtail tail vtp vdd ota_tail
 
 * bleed sinks
-* each takes 23.75 ua of the 33.75 ua pair half, so the loads run at 10 ua. the low load vgs keeps
+* each takes about 25 ua of the 35 ua pair half at tt, so the loads run at 10 ua. the low load vgs keeps
 * the pair drains low when hot at fs, and the low load gm cuts the load and mirror noise.
 * the bleed gate is a copy of the tail's own bias, so the bleed cannot run ahead of a slow pmos tail
 * while the bias comes up; gated from ibias it pulled the pair's drains and tail down at start-up,

@@ -25,7 +25,7 @@ The voltage comes from a three-PMOS bandgap core (emitter ratio 8, 10 µA a bran
 | Block | Ports | Function |
 |---|---|---|
 | `bgr_core` | vdd vss vg va vb vref | M1 to M3 (pfet_01v8, 4 × W 40 L 10 each), Q1 (1 unit) on va, R1 (10 units) over Q2 (8 units) at vb, R2 (88 units) over Q3 (1 unit) at vref, drain resistors RD1 and RD2 (each the resistance of R2) from M1 to va and from M2 to vb, 45 pF Cc from vdd to vg |
-| `ota` | vdd vss inp inn out ibias | PMOS-input symmetrical cascode OTA, 33.75 µA a side with 23.75 µA of it bled off below the pair, out rising with inp, biased from 5 µA into ibias |
+| `ota` | vdd vss inp inn out ibias | PMOS-input symmetrical cascode OTA, about 35 µA a side with 25 µA of it bled off below the pair, out rising with inp, biased from 5 µA into ibias |
 | `ptat_ref` | vdd vss pg na iota isu iout0 iout1 iout2 iout3 | amplifier-forced ΔVBE/R cell (R3 50 units), 5 µA into iota, 1 µA into isu, 10 µA into each iout |
 | `startup_ref` | vdd vss pg | pulls pg down through a bounded current while a replica of ptat_ref's mirror unit carries less than about 0.1 to 0.4 µA |
 | `startup_core` | vdd vss isu vg va | steers the 1 µA of isu into va while a replica of an M1 finger shows the core off, then into vss |
