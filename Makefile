@@ -1,11 +1,15 @@
 CONFIG := signoff/lanrefbias.toml
 BENCHES := vref tc psrr noise mismatch bias startup idd loop
 
-.PHONY: deps test pytest signoff typical crossings plots clean
+.PHONY: deps layout test pytest signoff typical crossings plots clean
 
 # pinned python packages of the measurement code and the plots
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+
+# drawn bandgap core and ota, build/gds/*.gds
+layout: deps
+	python3 layout/draw.py
 
 # the project's test command: measurement tests, then the whole sign-off
 test: deps
