@@ -1,7 +1,8 @@
 CONFIG := signoff/lanrefbias.toml
+CONFIGS := $(CONFIG) signoff/bgr_core.toml signoff/ota.toml
 BENCHES := vref tc psrr noise mismatch bias startup idd loop
 
-.PHONY: deps layout test pytest signoff typical crossings plots clean
+.PHONY: deps layout layout-plots test pytest signoff typical crossings plots clean
 
 # pinned python packages of the measurement code and the plots
 deps:
@@ -11,6 +12,10 @@ deps:
 layout: deps
 	python3 layout/draw.py
 
+# doc/layout_*.png from the drawn blocks
+layout-plots: layout
+	python3 layout/plot.py
+
 # the project's test command: measurement tests, then the whole sign-off
 test: deps
 	$(MAKE) pytest
@@ -19,13 +24,18 @@ test: deps
 pytest:
 	python3 -m pytest -q
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration, whole; each prints its own verdict on its last line
+signoff: layout
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # the whole reference at typical, then the table of its rows; a bench that
 # leaves no table or a row that reads "not measured" fails, with the reason
 # from the bench's log, and a missed row is shown in the table
-typical: deps
+typical: layout
 	@status=0; \
 	mkdir -p build/typical; \
 	for bench in $(BENCHES); do \
@@ -46,11 +56,11 @@ typical: deps
 
 # the shortest benches at 40 crossings of process, temperature, supply and
 # passives, outside ci; writes doc/crossings.rst
-crossings:
+crossings: layout
 	python3 scripts/crossings.py run -j 8
 
 # datasheet curves, from the tc bench at each corner
-plots:
+plots: layout
 	@for corner in tt ss ff; do signoff sim $(CONFIG) tc --corner $$corner --out build/signoff/plots_$$corner >/dev/null; done
 	python3 doc/plots.py
 
