@@ -116,15 +116,6 @@ xcm5 vg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm6 vg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm7 vg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* wire loads
-cw_vg vg vss 20f
-cw_va va vss 10f
-cw_d1 d1 vss 10f
-cw_d2 d2 vss 10f
-cw_vb vb vss 10f
-cw_vref vref vss 20f
-cw_e2 e2 vss 10f
-cw_e3 e3 vss 10f
 .ends bgr_core
 
 .subckt bgr_core_r10 top bottom sub

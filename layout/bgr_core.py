@@ -1,0 +1,390 @@
+from layout import kit
+from layout.kit import (LI, LICON, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, TAP,
+                        Canvas, cuts, mim, mos, pnp_cell, resistor, via1, via2, via3, via_point)
+
+TAP_WIDTH = 0.5
+LINE = 0.6
+
+# resistor arrays
+R_WIDTH, R_LENGTH = 5.73, 8.2
+R_PITCH_X, R_PITCH_Y = 7.0, 13.6
+R_SLOTS, R_ROWS = 22, 5
+RD_WIDTH, RD_LENGTH = 1.41, 7.6
+RD_PITCH = 2.65
+
+
+def ring(canvas, x0, y0, x1, y1, polarity):
+    """tap ring of TAP_WIDTH inside the given outline; returns the met1 boxes (bottom, top, left, right)"""
+    t = TAP_WIDTH
+    sides = [(x0, y0, x1, y0 + t), (x0, y1 - t, x1, y1), (x0, y0 + t, x0 + t, y1 - t), (x1 - t, y0 + t, x1, y1 - t)]
+    implant = PSDM if polarity == "p" else NSDM
+    metal = []
+    for index, (a, b, c, d) in enumerate(sides):
+        canvas.box(TAP, a, b, c, d)
+        canvas.box(implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+        if index < 2:
+            canvas.box(LI, a + 0.04, b + 0.04, c - 0.04, d - 0.04)
+            metal.append(canvas.box(MET1, a + 0.04, b + 0.04, c - 0.04, d - 0.04))
+            cuts(canvas, LICON, a, b, c, d, 0.17, 0.17, 0.12)
+            cuts(canvas, MCON, a, b, c, d, 0.17, 0.19, 0.12)
+        else:
+            canvas.box(LI, a + 0.04, b - 0.1, c - 0.04, d + 0.1)
+            metal.append(canvas.box(MET1, a + 0.04, b - 0.1, c - 0.04, d + 0.1))
+            cuts(canvas, LICON, a, b + 0.2, c, d - 0.2, 0.17, 0.17, 0.12, 0.0)
+            cuts(canvas, MCON, a, b + 0.2, c, d - 0.2, 0.17, 0.19, 0.12, 0.0)
+    return metal
+
+
+def strip(canvas, x0, y0, x1, y1, polarity):
+    """straight tap strip whose li and met1 may run into a ring at both ends"""
+    canvas.box(TAP, x0, y0, x1, y1)
+    canvas.box(PSDM if polarity == "p" else NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    horizontal = x1 - x0 > y1 - y0
+    grow = (0.1, 0.0) if horizontal else (0.0, 0.1)
+    canvas.box(LI, x0 + 0.04 - grow[0], y0 + 0.04 - grow[1], x1 - 0.04 + grow[0], y1 - 0.04 + grow[1])
+    if horizontal:
+        cuts(canvas, LICON, x0 + 0.2, y0, x1 - 0.2, y1, 0.17, 0.17, 0.0, 0.12)
+        cuts(canvas, MCON, x0 + 0.2, y0, x1 - 0.2, y1, 0.17, 0.19, 0.0, 0.12)
+    else:
+        cuts(canvas, LICON, x0, y0 + 0.2, x1, y1 - 0.2, 0.17, 0.17, 0.12, 0.0)
+        cuts(canvas, MCON, x0, y0 + 0.2, x1, y1 - 0.2, 0.17, 0.19, 0.12, 0.0)
+    return canvas.box(MET1, x0 + 0.04 - grow[0], y0 + 0.04 - grow[1], x1 - 0.04 + grow[0], y1 - 0.04 + grow[1])
+
+
+def centre(box):
+    return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+
+def jumper(canvas, a, b, half=0.5):
+    """met1 between two head pads of neighbouring units, at their common height"""
+    y = (max(a[1], b[1]) + min(a[3], b[3])) / 2
+    canvas.box(MET1, min(a[2], b[2]) - 0.1, y - half, max(a[0], b[0]) + 0.1, y + half)
+
+
+def bridge(canvas, a, b):
+    """met2 between two head pads, with a via1 on each"""
+    (xa, ya), (xb, yb) = centre(a), centre(b)
+    for x, y in ((xa, ya), (xb, yb)):
+        via1(canvas, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    canvas.box(MET2, min(xa, xb) - 0.2, min(ya, yb) - 0.2, max(xa, xb) + 0.2, max(ya, yb) + 0.2)
+
+
+def chain(canvas, units, first_side="top"):
+    """wire units in series in the given order; returns the entry and exit pads
+
+    Each unit is (pads, slot, row). Neighbours in one row share a met1 jumper,
+    units further apart a met2 bridge, units of neighbouring rows a met1 riser.
+    """
+    side = 1 if first_side == "top" else 0
+    entry = units[0][0][side]
+    for (pads, slot, row), (next_pads, next_slot, next_row) in zip(units, units[1:]):
+        side = 1 - side
+        exit_pad = pads[side]
+        if next_row != row:
+            enter_side = 1 - side if next_slot == slot and abs(next_row - row) == 1 and _stacked(pads, next_pads, side) else side
+            target = next_pads[enter_side]
+            if enter_side != side:
+                canvas.box(MET1, exit_pad[0], min(exit_pad[1], target[1]), exit_pad[2], max(exit_pad[3], target[3]))
+            else:
+                bridge(canvas, exit_pad, target)
+            side = enter_side
+        elif abs(next_slot - slot) == 1:
+            jumper(canvas, exit_pad, next_pads[side])
+        else:
+            bridge(canvas, exit_pad, next_pads[side])
+    side = 1 - side
+    return entry, units[-1][0][side]
+
+
+def _stacked(pads, next_pads, side):
+    """true when the exit pad faces the next unit's opposite head across a row gap"""
+    exit_pad, facing = pads[side], next_pads[1 - side]
+    return abs(exit_pad[1] - facing[1]) < 6 and abs(exit_pad[0] - facing[0]) < 0.01
+
+
+def stack(canvas, pad, top=3):
+    x, y = centre(pad)
+    via_point(canvas, x, y, top)
+    return x, y
+
+
+def route(canvas, points, layers):
+    """orthogonal path through points, segment i on layers[i], with via3 at the corners"""
+    half = LINE / 2
+    for (xa, ya), (xb, yb), layer in zip(points, points[1:], layers):
+        canvas.box(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+    for (x, y), before, after in zip(points[1:-1], layers, layers[1:]):
+        if before != after:
+            via3(canvas, x - half, y - half, x + half, y + half)
+
+
+def resistor_array(canvas, x, y):
+    """r1 and r2: five rows of 5p73 units; returns port pads"""
+    grid = {}
+    for row in range(R_ROWS):
+        for slot in range(R_SLOTS):
+            grid[slot, row] = resistor(canvas, x + slot * R_PITCH_X, y + (R_ROWS - 1 - row) * R_PITCH_Y, R_WIDTH, R_LENGTH)
+
+    # r2 snakes through the rows, two centre slots left to r1
+    r2 = []
+    for row in range(R_ROWS):
+        right = range(12, 19) if row == R_ROWS - 1 else range(12, 21)
+        slots = list(range(1, 10)) + list(right)
+        if row % 2:
+            slots.reverse()
+        r2 += [(grid[slot, row], slot, row) for slot in slots]
+    vref_pad, e3_pad = chain(canvas, r2)
+
+    # r1 runs down slot 10 and back up slot 11
+    r1 = [(grid[10, row], 10, row) for row in range(R_ROWS)]
+    r1 += [(grid[11, row], 11, row) for row in reversed(range(R_ROWS))]
+    vb_pad, e2_pad = chain(canvas, r1)
+
+    # end dummies to the substrate ring
+    for row in range(R_ROWS):
+        for pad in grid[0, row]:
+            canvas.box(MET1, x - 1.2, pad[1] + 0.3, pad[0] + 0.5, pad[3] - 0.3)
+        for pad in grid[R_SLOTS - 1, row]:
+            canvas.box(MET1, pad[2] - 0.5, pad[1] + 0.3, x + (R_SLOTS - 1) * R_PITCH_X + R_WIDTH + 1.2, pad[3] - 0.3)
+    for slot in (19, 20):
+        for side in range(2):
+            jumper(canvas, grid[slot, R_ROWS - 1][side], grid[slot + 1, R_ROWS - 1][side])
+    return {"vref": vref_pad, "e3": e3_pad, "vb": vb_pad, "e2": e2_pad}
+
+
+def drain_array(canvas, x, y, tie_low, tie_high):
+    """rd1 (a) and rd2 (b) interleaved as a bb aa ... b, with a dummy at each end"""
+    order = "a" + "bbaa" * 11 + "b"
+    slots = [resistor(canvas, x + index * RD_PITCH, y, RD_WIDTH, RD_LENGTH) for index in range(len(order) + 2)]
+    pads = {}
+    for name in "ab":
+        units = [(slots[index + 1], index + 1, 0) for index, letter in enumerate(order) if letter == name]
+        pads[name] = chain(canvas, units)
+    for index in (0, len(order) + 1):
+        bottom, top = slots[index]
+        canvas.box(MET1, bottom[0] + 0.3, tie_low, bottom[2] - 0.3, bottom[3])
+        canvas.box(MET1, top[0] + 0.3, top[1], top[2] - 0.3, tie_high)
+    return {"d1": pads["a"][0], "va": pads["a"][1], "d2": pads["b"][0], "vb": pads["b"][1]}
+
+
+def mirror(canvas, x, y):
+    """m1 to m3 in two rows of d aabbccccbbaa d, w 20 fingers, sources shared between pairs
+
+    Half-width fingers in two rows with an n tap strip between them keep every
+    p diffusion within 15 um of a well tap (LU.3).
+    """
+    upper_y = y + 28.1
+    rows = [mos(canvas, x, y, "p", 20, 10, 14, well=False, heads="bottom"),
+            mos(canvas, x, upper_y, "p", 20, 10, 14, well=False, heads="top")]
+    length = rows[0]["length"]
+    well = (x - 1.3, y - 1.58, x + length + 1.26, upper_y + 21.98)
+    canvas.box(NWELL, *well)
+    bottom, top, _, _ = ring(canvas, well[0] + 0.18, well[1] + 0.18, well[2] - 0.18, well[3] - 0.18, "n")
+    middle = strip(canvas, well[0] + 0.68, y + 23.8, well[2] - 0.68, y + 24.3, "n")
+
+    # drain buses either side of the middle strip
+    buses = [{"vref": y + 20.95, "d2": y + 21.95, "d1": y + 22.95},
+             {"d1": y + 24.95, "d2": y + 25.95, "vref": y + 26.95}]
+    drains = {2: "d1", 12: "d1", 4: "d2", 10: "d2", 6: "vref", 8: "vref"}
+    spans = {name: [] for name in buses[0]}
+    for row, device, levels in zip(range(2), rows, buses):
+        for index, (column, metal) in enumerate(zip(device["columns"], device["strips"])):
+            net = drains.get(index)
+            if net is None:
+                low, high = (metal[3] - 0.1, middle[1] + 0.1) if row == 0 else (middle[3] - 0.1, metal[1] + 0.1)
+                canvas.box(MET1, column - 0.115, low, column + 0.115, high)
+                continue
+            level = levels[net]
+            low, high = (metal[3] - 0.1, level + 0.25) if row == 0 else (level - 0.25, metal[1] + 0.1)
+            canvas.box(MET1, column - 0.115, low, column + 0.115, high)
+            via1(canvas, column - 0.2, level - 0.25, column + 0.2, level + 0.25)
+            if row == 0:
+                spans[net].append(column)
+
+    # gate bars, dummy gates to the ring
+    lower_gates, upper_gates = rows[0]["gates"], rows[1]["gates"]
+    lower_bar = canvas.box(MET1, lower_gates[1][0], lower_gates[1][3] - 0.545, lower_gates[-2][2], lower_gates[1][3])
+    upper_bar = canvas.box(MET1, upper_gates[1][0], upper_gates[1][1], upper_gates[-2][2], upper_gates[1][1] + 0.545)
+    for gate in (lower_gates[0], lower_gates[-1]):
+        canvas.box(MET1, gate[0], bottom[3] - 0.2, gate[2], gate[3])
+    for gate in (upper_gates[0], upper_gates[-1]):
+        canvas.box(MET1, gate[0], gate[1], gate[2], top[1] + 0.2)
+    for link_x in (30.0, 70.0, 100.0):
+        via_point(canvas, link_x, (lower_bar[1] + lower_bar[3]) / 2, 3)
+        via_point(canvas, link_x, (upper_bar[1] + upper_bar[3]) / 2, 3)
+        canvas.box(MET3, link_x - LINE / 2, lower_bar[1], link_x + LINE / 2, upper_bar[3])
+    return {"buses": buses, "spans": spans, "bar": upper_bar, "ring": bottom, "top": top}
+
+
+def gate_caps(canvas, x, y):
+    """cc's lvt gate capacitors as twenty w 27.5 fingers in two rows, every column on vdd"""
+    upper_y = y + 29.2
+    rows = [mos(canvas, x, y, "p", 27.5, 10, 10, lvt=True, well=False, heads="bottom"),
+            mos(canvas, x, upper_y, "p", 27.5, 10, 10, lvt=True, well=False, heads="top")]
+    length = rows[0]["length"]
+    canvas.box(NWELL, x - 0.4, y - 1.58, x + length + 0.4, upper_y + 29.18)
+    low_tap = strip(canvas, x, y - 1.4, x + length, y - 0.9, "n")
+    middle = strip(canvas, x, y + 28.1, x + length, y + 28.6, "n")
+    strip(canvas, x, upper_y + 28.5, x + length, upper_y + 29.0, "n")
+    for row, device in enumerate(rows):
+        for column, metal in zip(device["columns"], device["strips"]):
+            low, high = (metal[3] - 0.1, middle[1] + 0.1) if row == 0 else (middle[3] - 0.1, metal[1] + 0.1)
+            canvas.box(MET1, column - 0.115, low, column + 0.115, high)
+    lower_gates, upper_gates = rows[0]["gates"], rows[1]["gates"]
+    lower_bar = canvas.box(MET1, x - 2.2, lower_gates[0][3] - 0.545, lower_gates[-1][2], lower_gates[0][3])
+    upper_bar = canvas.box(MET1, x - 2.2, upper_gates[0][1], upper_gates[-1][2], upper_gates[0][1] + 0.545)
+    return {"bar": lower_bar, "upper_bar": upper_bar, "tap": low_tap, "middle": middle,
+            "columns": rows[0]["columns"], "bottom": y}
+
+
+def pnp_array(canvas, cell, x, y):
+    """5 x 6 units: q2 around q1, q3 beside them, dummies around all"""
+    size = kit.PNP_SIZE
+    q1, q3 = (2, 2), (4, 2)
+    q2 = [(c, r) for c in (1, 2, 3) for r in (1, 2, 3) if (c, r) != q1]
+    for c in range(6):
+        for r in range(5):
+            ox, oy = x + c * size, y + r * size
+            canvas.place(cell, ox, oy)
+            dummy = (c, r) not in q2 and (c, r) not in (q1, q3)
+            # base to collector, and to the emitter on a dummy
+            canvas.box(LI, ox + 3.0, oy + 0.4, ox + 3.7, oy + (1.8 if dummy else 1.1))
+            if c < 5:
+                canvas.box(LI, ox + size - 0.35, oy + 3.0, ox + size + 0.35, oy + 3.7)
+            if r < 4:
+                canvas.box(LI, ox + 3.0, oy + size - 0.35, ox + 3.7, oy + size + 0.35)
+
+    # collector taps of neighbours sit 0.26 apart, so merge them
+    for c in range(1, 6):
+        canvas.box(TAP, x + c * size - 0.2, y + 0.13, x + c * size + 0.2, y + 5 * size - 0.13)
+    for r in range(1, 5):
+        canvas.box(TAP, x + 0.13, y + r * size - 0.2, x + 6 * size - 0.13, y + r * size + 0.2)
+
+    # substrate ring, joined to the outer collectors
+    width, height = 6 * size, 5 * size
+    outline = (x - 1.0, y - 1.0, x + width + 1.0, y + height + 1.0)
+    ring(canvas, *outline, "p")
+    for edge in ((x - 1.2, y - 1.2, x + width + 1.2, y + 0.1), (x - 1.2, y + height - 0.1, x + width + 1.2, y + height + 1.2),
+                 (x - 1.2, y - 1.2, x + 0.1, y + height + 1.2), (x + width - 0.1, y - 1.2, x + width + 1.2, y + height + 1.2)):
+        canvas.box(PSDM, *edge)
+    for c in range(6):
+        canvas.box(LI, x + c * size + 3.0, y - 0.7, x + c * size + 3.7, y + 0.4)
+        canvas.box(LI, x + c * size + 3.0, y + height - 0.4, x + c * size + 3.7, y + height + 0.7)
+    for r in range(5):
+        canvas.box(LI, x - 0.7, y + r * size + 3.0, x + 0.4, y + r * size + 3.7)
+        canvas.box(LI, x + width - 0.4, y + r * size + 3.0, x + width + 0.7, y + r * size + 3.7)
+
+    def emitter(c, r):
+        return x + c * size + 2.4, y + r * size + 2.4, x + c * size + 4.3, y + r * size + 4.3
+
+    # e2 ring on met2
+    for c, r in q2:
+        via1(canvas, *emitter(c, r))
+    for r in (1, 3):
+        canvas.box(MET2, emitter(1, r)[0], emitter(1, r)[1], emitter(3, r)[2], emitter(3, r)[3])
+    for c in (1, 3):
+        canvas.box(MET2, emitter(c, 1)[0], emitter(c, 1)[1], emitter(c, 3)[2], emitter(c, 3)[3])
+    via2(canvas, *emitter(3, 1))
+
+    # q1 and q3 straight up to met3
+    for c, r in (q1, q3):
+        via1(canvas, *emitter(c, r))
+        via2(canvas, *emitter(c, r))
+    return {name: centre(emitter(*cell_)) for name, cell_ in (("va", q1), ("e2", (3, 1)), ("e3", q3))}
+
+
+def compensation_mims(canvas, x, y):
+    """seven 30 x 30 units in two rows, bottom plates merged on met3, top plates tied in the gap"""
+    pitch_x, gap = 31.86, 5.5
+    upper = y + 30 + gap
+    places = [(x + i * pitch_x, y) for i in range(3)] + [(x + i * pitch_x, upper) for i in range(4)]
+    plates = [mim(canvas, px, py, 30, 30)[0] for px, py in places]
+    canvas.box(MET3, x - 0.2, y + 30, x + 2 * pitch_x + 31.66, upper)
+    bar = canvas.box(MET4, x - 2.8, y + 30 + gap / 2 - 0.4, x + 3 * pitch_x + 17, y + 30 + gap / 2 + 0.4)
+    for plate in plates:
+        cx = (plate[0] + plate[2]) / 2
+        canvas.box(MET4, cx - 2, min(plate[3], bar[1]) - 0.3, cx + 2, max(plate[1], bar[3]) + 0.3)
+    return bar
+
+
+def draw(layout):
+    canvas = Canvas(layout, "bgr_core")
+
+    # resistor field and its substrate ring
+    ring_top = 84.02
+    bottom, top, left, right = ring(canvas, 0, 0, 155.73, ring_top, "p")
+    middle = strip(canvas, 0.5, 69.26, 155.23, 69.76, "p")
+    resistors = resistor_array(canvas, 1.5, 1.5)
+    drains = drain_array(canvas, 14.885, 70.76, middle[1] + 0.1, top[3] - 0.1)
+
+    # mirror
+    row = mirror(canvas, 2.3, 86.08)
+
+    # gate capacitors under the mims
+    caps = gate_caps(canvas, 3.5, 139.06)
+    mim_bar = compensation_mims(canvas, 4.0, 136.8)
+
+    # pnp array
+    pnp = pnp_array(canvas, pnp_cell(layout), 113.0, 137.3)
+
+    # drain buses, both rows' sets tied by the met3 drop
+    reach = {"d1": drains["d1"], "d2": drains["d2"], "vref": resistors["vref"]}
+    for net, pad in reach.items():
+        target_x = centre(pad)[0]
+        levels = [buses[net] for buses in row["buses"]]
+        for level in levels:
+            xs = row["spans"][net] + [target_x]
+            canvas.box(MET2, min(xs) - 0.25, level - 0.25, max(xs) + 0.25, level + 0.25)
+            via2(canvas, target_x - 0.25, level - 0.25, target_x + 0.25, level + 0.25)
+        tx, ty = stack(canvas, pad)
+        canvas.box(MET3, tx - LINE / 2, ty - 0.2, tx + LINE / 2, max(levels) + 0.25)
+    canvas.label(MET3, "vref", centre(resistors["vref"])[0], 80.0)
+
+    # vg: mirror bar, capacitor bars and the mim top plates
+    for link_x in (30.0, 70.0, 100.0):
+        via1(canvas, link_x - 0.2, row["bar"][1] + 0.07, link_x + 0.2, row["bar"][3] - 0.07)
+        via1(canvas, link_x - 0.2, caps["bar"][1] + 0.07, link_x + 0.2, caps["bar"][3] - 0.07)
+        canvas.box(MET2, link_x - 0.3, row["bar"][1] + 0.07, link_x + 0.3, caps["bar"][3] - 0.07)
+    drop_x, drop_y = 1.8, (mim_bar[1] + mim_bar[3]) / 2
+    via_point(canvas, drop_x, drop_y, 4, size=0.6)
+    for bar in (caps["bar"], caps["upper_bar"]):
+        via1(canvas, drop_x - 0.2, bar[1] + 0.07, drop_x + 0.2, bar[3] - 0.07)
+    canvas.box(MET2, drop_x - 0.3, caps["bar"][1] + 0.07, drop_x + 0.3, caps["upper_bar"][3] - 0.07)
+    canvas.label(MET2, "vg", drop_x, 150.0)
+
+    # capacitor columns and well to the mirror ring
+    for link_x in (caps["columns"][1], caps["columns"][-2]):
+        column_y = caps["bottom"] + 1.0
+        via1(canvas, link_x - 0.2, column_y - 0.2, link_x + 0.2, column_y + 0.2)
+        via1(canvas, link_x - 0.2, caps["tap"][1] + 0.01, link_x + 0.2, caps["tap"][3] - 0.01)
+        via1(canvas, link_x - 0.2, row["top"][1] + 0.01, link_x + 0.2, row["top"][3] - 0.01)
+        canvas.box(MET2, link_x - 0.2, row["top"][1] + 0.01, link_x + 0.2, column_y + 0.2)
+
+    # mim bottom plates down to the capacitor tap strip
+    level = (caps["middle"][1] + caps["middle"][3]) / 2
+    for link_x in (20.0, 45.0, 60.0, 85.0):
+        via1(canvas, link_x - 0.2, level - 0.2, link_x + 0.2, level + 0.2)
+        via2(canvas, link_x - 0.2, level - 0.2, link_x + 0.2, level + 0.2)
+
+    # emitters down to the resistors, across on met4 over the mirror
+    va_x, va_y = pnp["va"]
+    e2_x, e2_y = pnp["e2"]
+    e3_x, e3_y = pnp["e3"]
+    va_pad = stack(canvas, drains["va"])
+    e2_pad = stack(canvas, resistors["e2"])
+    e3_pad = stack(canvas, resistors["e3"])
+    route(canvas, [(va_x, va_y), (va_x, 120.0), (va_pad[0], 120.0), va_pad], [MET3, MET4, MET3])
+    route(canvas, [(e2_x, e2_y), (e2_x, 110.0), (e2_pad[0], 110.0), e2_pad], [MET3, MET4, MET3])
+    route(canvas, [(e3_x, e3_y), (e3_x, 100.0), (e3_pad[0], 100.0), e3_pad], [MET3, MET4, MET3])
+    canvas.label(MET3, "va", va_pad[0], 76.0)
+
+    # vb from rd2's end to r1's top
+    vb_from = stack(canvas, drains["vb"])
+    vb_to = stack(canvas, resistors["vb"])
+    route(canvas, [vb_from, (vb_from[0], 78.0), (vb_to[0], 78.0), vb_to], [MET3, MET4, MET3])
+    canvas.label(MET3, "vb", vb_to[0], 68.0)
+
+    # supplies
+    canvas.label(MET1, "vdd", *centre(row["ring"]))
+    canvas.label(MET1, "vss", *centre(bottom))
+    return canvas.cell
