@@ -4,6 +4,13 @@ vsupply supply 0 {vdd}
 vhref href 0 1.2
 xdut vdd 0 vref iout0 iout1 iout2 iout3 lanrefbias
 
+* replica of one m3 finger at m3's terminal voltages, read for its saturation voltage,
+* because the drawn core's devices are renumbered on extraction
+ereplica_gate replica_gate 0 xdut.vg 0 1
+ereplica_drain replica_drain 0 vref 0 1
+ereplica_source replica_source 0 vdd 0 1
+xreplica replica_drain replica_gate replica_source replica_source sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+
 .control
 op
 let vref_v = v(vref)
@@ -21,8 +28,8 @@ let drain_offset_mv = (v(xdut.xcore.d1) - v(vref))*1e3
 echo "drain_offset_mv = $&drain_offset_mv"
 
 * headroom of the vref-side mirror device, whose VSD is least at low supply
-let m3_vsd = @m.xdut.xcore.xm3a.msky130_fd_pr__pfet_01v8[vds]
-let m3_vsdsat = @m.xdut.xcore.xm3a.msky130_fd_pr__pfet_01v8[vdsat]
+let m3_vsd = v(vdd) - v(vref)
+let m3_vsdsat = abs(@m.xreplica.msky130_fd_pr__pfet_01v8[vdsat])
 let m3_sat_mv = (m3_vsd - m3_vsdsat)*1e3
 let m3_margin_mv = (m3_vsd - 2*m3_vsdsat)*1e3
 echo "m3_sat_mv = $&m3_sat_mv"
