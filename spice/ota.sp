@@ -131,18 +131,4 @@ xmbl_diode vbl vbl vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=10 nf=1 ad=0.87 as=
 xmbc_sink vcp ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the diode, 2.5 ua
 xmbc vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the pmos cascode gate
 
-* wire loads
-cw_tail tail vss 20f
-cw_d1 d1 vss 20f
-cw_d2 d2 vss 20f
-cw_s3 s3 vss 10f
-cw_s4 s4 vss 10f
-cw_s6 s6 vss 10f
-cw_s8 s8 vss 10f
-cw_p1 p1 vss 20f
-cw_s9 s9 vss 10f
-cw_s10 s10 vss 10f
-cw_vtp vtp vss 20f
-cw_vcp vcp vss 20f
-cw_vbl vbl vss 20f
 .ends ota
