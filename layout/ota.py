@@ -323,7 +323,8 @@ def draw(layout):
         sides = patterns[index % 2] if index < 12 else "PN"
         head = "up" if index % 2 == 0 else "down"
         segments = [bleed_row(sides, head)]
-        nets = ["vss", "d1", "d2"]
+        # the band next to the gate bar alternates between d1 and d2
+        nets = ["vss", "d1", "d2"] if index % 2 == 0 else ["d1", "d2", "vss"]
         if index < len(bias):
             drain, gate = bias[index]
             segments.append(Segment(3, 10, ["vss", drain], [gate], [head]))
