@@ -21,7 +21,7 @@ WELL_SPACE = 1.27
 WELL_MARGIN = 0.18
 
 
-def seg_length(nf, l):
+def segment_length(nf, l):
     return 0.58 + nf * l + (nf - 1) * 0.28
 
 
@@ -66,7 +66,7 @@ class Board:
 def fingers(canvas, x, y, w, l, heads):
     """kit-style fingers on one diffusion, each head up or down"""
     nf = len(heads)
-    length = seg_length(nf, l)
+    length = segment_length(nf, l)
     canvas.box(DIFF, x, y, x + length, y + w)
     columns = [snap(x + 0.145)]
     gates = []
@@ -110,7 +110,7 @@ class Segment:
 
     @property
     def length(self):
-        return seg_length(len(self.gates), self.l)
+        return segment_length(len(self.gates), self.l)
 
 
 class TapColumn:
@@ -317,8 +317,8 @@ def draw(layout):
     bias = [("ibias", "ibias"), ("ibias", "ibias"), ("vtp", "ibias"), ("vcp", "ibias"), ("vbl", "vbl")]
     patterns = ["PNN", "NPP"]
     bleed_bottom = y
-    bleed_left = xc - (seg_length(6, 10) + GAP + seg_length(1, 10)) / 2
-    bleed_right = bleed_left + seg_length(6, 10) + GAP + seg_length(1, 10)
+    bleed_left = xc - (segment_length(6, 10) + GAP + segment_length(1, 10)) / 2
+    bleed_right = bleed_left + segment_length(6, 10) + GAP + segment_length(1, 10)
     for index in range(13):
         sides = patterns[index % 2] if index < 12 else "PN"
         head = "up" if index % 2 == 0 else "down"
@@ -336,7 +336,7 @@ def draw(layout):
             y = strap(board, "vss", "p", 0, top + TAP_GAP, width) + TAP_GAP
         else:
             y = top + (ALIGNED_BARS if index % 2 == 0 else PLAIN)
-    slot_x = bleed_right - seg_length(1, 10) / 2
+    slot_x = bleed_right - segment_length(1, 10) / 2
     implants(board, "n", bleed_left, bleed_bottom, bleed_right, top)
     y = strap(board, "vss", "p", 0, top + 0.575 + 0.3, width)
 
