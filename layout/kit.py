@@ -40,7 +40,7 @@ LABELS = {MET1: (MET1_LABEL, MET1_PIN), MET2: (MET2_LABEL, MET2_PIN),
 PNP_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout",
                        "pymacros", "cells", "fixed_devices", "bjt", "pnp",
                        "sky130_fd_pr__pnp_05v5_W3p40L3p40.gds")
-PNP_SIZE = 6.7
+PNP_SIZE = 6.7  # cells at this pitch leave 0.26 between collector taps, under the 0.27 rule
 
 # transistor geometry
 GATE_SPACE = 0.28      # licon 0.17 with 0.055 to each gate
@@ -195,7 +195,11 @@ def mos(canvas, x, y, polarity, w, l, nf, lvt=False, well=True, heads="top"):
 
 
 def tap(canvas, x0, y0, x1, y1, polarity):
-    """substrate (p) or well (n) tap strip with li and met1 over it; at least 0.41 across"""
+    """substrate (p) or well (n) tap strip with li and met1 over it; at least 0.41 across
+
+    li and met1 stop 0.04 short of each end, so strips that meet at a ring's corner
+    need li and met1 of their own across the joint.
+    """
     canvas.box(TAP, x0, y0, x1, y1)
     implant = PSDM if polarity == "p" else NSDM
     canvas.box(implant, x0 - IMPLANT_MARGIN, y0 - IMPLANT_MARGIN, x1 + IMPLANT_MARGIN, y1 + IMPLANT_MARGIN)
