@@ -16,6 +16,7 @@ PLAIN = 0.47           # no heads between the rows
 ONE_BAR = 0.865        # heads of the lower row only
 TWO_BARS = 1.3         # heads of different nets from both rows
 TAP_GAP = 0.45         # tap edge to the plain side of a row
+HEAD_GAP = 0.875       # tap edge to the heads of a row
 TAP_HEIGHT = 0.6
 WELL_SPACE = 1.27
 WELL_MARGIN = 0.18
@@ -237,8 +238,8 @@ def width_of(segments):
 
 # placement
 def pair_row(flip):
-    """ABBA groups of two fingers on a common source, one dummy at each end"""
-    order = "ABBA" * 5
+    """groups of two fingers on a common source, A and B swapped between the rows, one dummy at each end"""
+    order = ("ABBA" * 8)[:30]
     if flip:
         order = order.translate(str.maketrans("AB", "BA"))
     columns = ["tail", "tail"]
@@ -246,27 +247,36 @@ def pair_row(flip):
     heads = ["up"]
     for side in order:
         drain, gate = ("d1", "inp") if side == "A" else ("d2", "inn")
-        # inp heads face the bar that the row shares with its neighbour
-        up = (side == "A") != flip
         columns += [drain, "tail"]
         gates += [gate, gate]
-        heads += ["up" if up else "down"] * 2
+        heads += ["up" if side == "A" else "down"] * 2
     columns.append("tail")
     gates.append(">")
     heads.append("up")
-    return chain(25, 1.5, columns, gates, heads, (7, 21, 35), "tail", "n", ends=False)
+    return chain(25, 1.5, columns, gates, heads, (7, 23, 39, 55), "tail", "n", ends=False)
 
 
-def tail_row(units, head, cuts):
-    """groups of two fingers on vdd, one dummy at each end"""
-    columns = ["vdd", "vdd"]
-    gates = ["<"]
+def tail_group(units, head, dummies=(True, True)):
+    """units of four fingers on vdd"""
+    columns = ["vdd"]
+    gates = []
+    if dummies[0]:
+        columns.append("vdd")
+        gates.append("<")
     for drain in units:
-        columns += [drain, "vdd"]
-        gates += ["vtp", "vtp"]
-    columns.append("vdd")
-    gates.append(">")
-    return chain(20, 2, columns, gates, [head] * len(gates), cuts, "vdd", "n")
+        columns += [drain, "vdd", drain, "vdd"]
+        gates += ["vtp"] * 4
+    if dummies[1]:
+        columns.append("vdd")
+        gates.append(">")
+    return Segment(10, 2, columns, gates, [head] * len(gates))
+
+
+def mirror_half(order, head):
+    columns = ["vdd"]
+    for source in order:
+        columns += [source, "vdd"]
+    return Segment(10, 8, columns, ["p1"] * 2 * len(order), [head] * 2 * len(order))
 
 
 def load_row(first, second):
@@ -274,18 +284,22 @@ def load_row(first, second):
     columns = ["vss", "vss"]
     gates = ["<"]
     heads = ["up"]
-    for (source, gate), up in ((first, True), (second, False), (second, False), (first, True)):
+    for (source, gate), up in ((first, True), (second, False), (second, False), (first, True)) * 2:
         columns += [source, "vss"]
         gates += [gate, gate]
         heads += ["up" if up else "down"] * 2
     columns.append("vss")
     gates.append(">")
     heads.append("up")
-    return chain(18.75, 6, columns, gates, heads, (3, 7), "vss", "p")
+    return [Segment(9.375, 6, columns, gates, heads)]
 
 
 def cascode(w, l, source, drain, gate, head):
     return Segment(w, l, [source, drain, source], [gate, gate], [head, head])
+
+
+def dummy(w, l, net, head):
+    return Segment(w, l, [net, net], ["<"], [head])
 
 
 def bleed_row(sides, head):
@@ -312,101 +326,110 @@ def draw(layout):
         row(board, x0, y, segments, bands, **options)
         return x0, x0 + width_of(segments)
 
-    # bleed sinks and bias sinks
-    y = strap(board, "vss", "p", 0, 0, width) + TAP_GAP
+    # bleed sinks and bias sinks, a p strap after the third row
     bias = [("ibias", "ibias"), ("ibias", "ibias"), ("vtp", "ibias"), ("vcp", "ibias"), ("vbl", "vbl")]
-    patterns = ["PNN", "NPP"]
-    bleed_bottom = y
-    bleed_left = xc - (segment_length(6, 10) + GAP + segment_length(1, 10)) / 2
-    bleed_right = bleed_left + segment_length(6, 10) + GAP + segment_length(1, 10)
-    for index in range(13):
-        sides = patterns[index % 2] if index < 12 else "PN"
+    patterns = {5: ["PNNPP", "NPPNN"], 4: ["PNNP", "NPPN"]}
+    stacks = [5, 5, 5, 5, 5, 5, 4, 4]
+    bleed_left = xc - (segment_length(10, 10) + GAP + segment_length(1, 10)) / 2
+    bleed_right = bleed_left + segment_length(10, 10) + GAP + segment_length(1, 10)
+    slot_x = bleed_right - segment_length(1, 10) / 2
+    y = 0
+    for index, count in enumerate(stacks):
         head = "up" if index % 2 == 0 else "down"
-        segments = [bleed_row(sides, head)]
+        segments = [bleed_row(patterns[count][index % 2], head)]
         # the band next to the gate bar alternates between d1 and d2
         nets = ["vss", "d1", "d2"] if index % 2 == 0 else ["d1", "d2", "vss"]
         if index < len(bias):
             drain, gate = bias[index]
             segments.append(Segment(3, 10, ["vss", drain], [gate], [head]))
-            nets.append(drain)
+            # beside vss, so that the bias nets couple to neither drain
+            nets = [drain] + nets if index % 2 == 0 else nets + [drain]
+        shared = index in (0, 4, 6)
         # rows that share heads on the same fingers also share one bar
-        row(board, bleed_left, y, segments, nets, up_bar=ALIGNED_BARS - 0.35 if index < 12 else BAR)
+        row(board, bleed_left, y, segments, nets, up_bar=ALIGNED_BARS - 0.35 if shared else BAR)
         top = y + 3
-        if index == 5:
-            y = strap(board, "vss", "p", 0, top + TAP_GAP, width) + TAP_GAP
+        if index == 2:
+            y = strap(board, "vss", "p", 0, top + HEAD_GAP, width) + HEAD_GAP
+        elif shared:
+            y = top + ALIGNED_BARS
         else:
-            y = top + (ALIGNED_BARS if index % 2 == 0 else PLAIN)
-    slot_x = bleed_right - segment_length(1, 10) / 2
-    implants(board, "n", bleed_left, bleed_bottom, bleed_right, top)
-    y = strap(board, "vss", "p", 0, top + 0.575 + 0.3, width)
+            y = top + PLAIN
+    implants(board, "n", bleed_left, 0, bleed_right, top)
+    y = strap(board, "vss", "p", 0, top + TAP_GAP, width)
+
+    # nmos loads, a strap between the rows so that d1 and d2 see the same neighbours
+    y += HEAD_GAP
+    loads_bottom = y
+    place(load_row(("s3", "d1"), ("s4", "d2")), y, ["vss", "s3", "s4", "vss", "s3", "s4", "vss"])
+    y = strap(board, "vss", "p", 0, y + 9.375 + HEAD_GAP, width) + HEAD_GAP
+    x0, x1 = place(load_row(("s8", "d2"), ("s6", "d1")), y, ["vss", "s6", "s8", "vss", "s6", "s8", "vss"])
+    y += 9.375
+    implants(board, "n", x0, loads_bottom, x1, y)
+    y = strap(board, "vss", "p", 0, y + HEAD_GAP, width) + TAP_GAP
 
     # nmos cascodes
-    y += TAP_GAP
     order = [("s3", "d1"), ("s4", "d2"), ("s6", "out"), ("s8", "p1")]
-    segments = [cascode(12.5, 2, s, d, "ibias", "up") for s, d in order + order[::-1]]
-    x0, x1 = place(segments, y, ["d1", "d2", "out", "p1", "s3", "s4", "s6", "s8"], reach={"ibias": slot_x})
-    implants(board, "n", x0, y, x1, y + 12.5)
-    y += 12.5 + TWO_BARS
+    order = (order + order[::-1]) * 2
+    segments = [dummy(6.25, 2, "vss", "up")]
+    segments += [cascode(6.25, 2, s, d, "ibias", "up") for s, d in order]
+    segments.append(dummy(6.25, 2, "vss", "up"))
+    # flush right, so that the ibias bar reaching the bias column stops short of the dummy's tie
+    x1 = width - 0.5
+    x0 = x1 - width_of(segments)
+    row(board, x0, y, segments, ["vss", "s3", "s6", "out", "d1", "d2", "p1", "s8", "s4"], reach={"ibias": slot_x})
+    implants(board, "n", x0, y, x1, y + 6.25)
+    y += 6.25
 
-    # nmos loads and mirrors
-    loads_bottom = y
-    x0, x1 = place(load_row(("s3", "d1"), ("s4", "d2")), y, ["vss", "s3", "s4", "vss", "s3", "s4", "vss"])
-    y += 18.75 + FACING_BARS
-    place(load_row(("s8", "d2"), ("s6", "d1")), y, ["vss", "s6", "s8", "vss", "s6", "s8", "vss"])
-    y += 18.75
-    implants(board, "n", x0, loads_bottom, x1, y)
-
-    # lower tail row in its own vdd well
+    # lower vdd well: mirror and pmos cascodes, then tail units facing the pair
     well_bottom = y + 0.575 + 0.6
     y = well_bottom + WELL_MARGIN
-    x0, x1 = place(tail_row(["tail"] * 14, "up", (11, 19)), y, ["vdd", "tail", "vdd", "tail"])
-    implants(board, "p", x0, y, x1, y + 20)
-    y += 20 + WELL_MARGIN
-    board.box(NWELL, x0 - WELL_MARGIN, well_bottom, x1 + WELL_MARGIN, y)
+    lower_bottom = y
+    order = [("s9", "p1"), ("s10", "out"), ("s10", "out"), ("s9", "p1")] * 2
+    segments = [mirror_half(("s9", "s10", "s10", "s9"), "down"), dummy(7.5, 1.5, "vdd", "down")]
+    segments += [cascode(7.5, 1.5, s, d, "vcp", "down") for s, d in order]
+    segments += [dummy(7.5, 1.5, "vdd", "down"), Segment(3, 10, ["vdd", "vcp"], [">"], ["down"], pads=False)]
+    x0, x1 = place(segments, y, ["vdd", "vcp", "s9", "s10", "p1", "out"], pitch=0.7)
+    left, right = x0, x1
+    y = strap(board, "vdd", "n", 0, y + 10 + TAP_GAP, width) + TAP_GAP
+    x0, x1 = place([tail_group(["tail"] * 12, "up")], y, ["vdd", "tail", "vdd", "tail"])
+    left, right = min(left, x0), max(right, x1)
+    y += 10
+    implants(board, "p", left, lower_bottom, right, y)
+    board.box(NWELL, -WELL_MARGIN, well_bottom, width + WELL_MARGIN, y + WELL_MARGIN)
+    y += WELL_MARGIN
 
     # input pair in its own well on tail
     well_bottom = y + WELL_SPACE
     y = well_bottom + WELL_MARGIN
     pair_bottom = y
-    for flip in (False, True, False):
+    for flip in (False, True):
         place(pair_row(flip), y, ["tail", "d1", "d2", "tail", "d1", "d2", "tail"])
-        y += 25 + FACING_BARS
-    y -= FACING_BARS
+        y += 25 + TWO_BARS
+    y -= TWO_BARS
     implants(board, "p", 0, pair_bottom, width, y)
     y += WELL_MARGIN
     board.box(NWELL, -WELL_MARGIN, well_bottom, width + WELL_MARGIN, y)
 
-    # upper tail row, pmos cascodes and mirror in one vdd well
+    # upper vdd well: tail units facing the pair, then the other mirror half and the last tail units
     well_bottom = y + WELL_SPACE
     y = well_bottom + WELL_MARGIN
     upper_bottom = y
-    units = ["tail"] * 7 + ["vtp", "vbl"] + ["tail"] * 6
-    x0, x1 = place(tail_row(units, "down", (11, 21)), y, ["vdd", "tail", "vtp", "vbl", "vdd", "tail"])
+    units = ["tail"] * 5 + ["vtp", "vbl"] + ["tail"] * 5
+    x0, x1 = place([tail_group(units, "down")], y, ["vdd", "tail", "vtp", "vbl"])
     left, right = x0, x1
-    y += 20 + PLAIN
-
-    order = [("s9", "p1"), ("s10", "out"), ("s10", "out"), ("s9", "p1")]
-    segments = [TapColumn("vdd", "n")]
-    segments += [cascode(15, 1.5, s, d, "vcp", "up") for s, d in order]
-    segments += [TapColumn("vdd", "n"), Segment(3, 10, ["vdd", "vcp"], [">"], ["up"], pads=False)]
-    segments.append(TapColumn("vdd", "n"))
-    place(segments, y, ["vdd", "vcp", "s9", "s10", "p1", "out"], pitch=0.7)
-    y += 15 + ONE_BAR
-
-    columns = ["vdd"]
-    for source in ("s9", "s10", "s10", "s9"):
-        columns += [source, "vdd"]
-    mirror = chain(20, 8, columns, ["p1"] * 8, ["up"] * 8, (2, 4, 6), "vdd", "n")
-    place(mirror, y, ["vdd", "s9", "s10", "vdd", "s9", "s10", "vdd"])
-    y += 20
+    y = strap(board, "vdd", "n", 0, y + 10 + TAP_GAP, width) + TAP_GAP
+    segments = [mirror_half(("s10", "s9", "s9", "s10"), "up"), tail_group(["tail"] * 5, "up", (False, True))]
+    x0, x1 = place(segments, y, ["vdd", "tail", "s9", "s10"])
+    left, right = min(left, x0), max(right, x1)
+    y += 10
     implants(board, "p", left, upper_bottom, right, y)
-    board.box(NWELL, left - WELL_MARGIN, well_bottom, right + WELL_MARGIN, y + WELL_MARGIN)
+    board.box(NWELL, -WELL_MARGIN, well_bottom, width + WELL_MARGIN, y + WELL_MARGIN)
 
     # lanes
     lanes = {
-        "tail": [0], "d1": [-1], "d2": [1], "inp": [-2], "inn": [2], "vdd": [-3], "vtp": [3],
-        "vcp": [-4], "vbl": [4], "p1": [-5], "out": [5], "s9": [-6], "s10": [6],
-        "s3": [-6], "s4": [6], "s6": [-7], "s8": [7], "vss": [-8, 8],
+        "tail": [0], "d1": [-1], "d2": [1], "inp": [-2], "inn": [2], "vdd": [-3, 3],
+        "vbl": [-4, 4], "p1": [-5], "out": [5], "s9": [-6], "s10": [6],
+        "s3": [-6], "s4": [6], "s6": [-7], "s8": [7], "vss": [-8, 8], "vtp": [-12, 12], "vcp": [14],
     }
     spans = {}
     for net, offsets in lanes.items():
