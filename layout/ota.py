@@ -10,14 +10,12 @@ LANE = 0.5             # met3 lane width
 PITCH = 1.0            # lane pitch
 
 # row to row gaps (diffusion edge to diffusion edge)
-FACING_BARS = 0.825    # heads of one net from both rows, on alternate fingers
 ALIGNED_BARS = 1.2     # heads of one net from both rows, on the same fingers
 PLAIN = 0.47           # no heads between the rows
-ONE_BAR = 0.865        # heads of the lower row only
 TWO_BARS = 1.3         # heads of different nets from both rows
 TAP_GAP = 0.45         # tap edge to the plain side of a row
 HEAD_GAP = 0.875       # tap edge to the heads of a row
-TAP_HEIGHT = 0.6
+TAP_HEIGHT = 0.41
 WELL_SPACE = 1.27
 WELL_MARGIN = 0.18
 
@@ -218,17 +216,15 @@ def strap(board, net, polarity, x0, y0, x1):
     return y0 + TAP_HEIGHT
 
 
-def chain(w, l, columns, gates, heads, cuts, tap_net, polarity, ends=True):
+def chain(w, l, columns, gates, heads, cuts, tap_net, polarity):
     """fingers cut into diffusions at the given columns, with taps in the cuts"""
     segments = []
     start = 0
     for cut in list(cuts) + [len(gates)]:
-        if segments or ends:
+        if segments:
             segments.append(TapColumn(tap_net, polarity))
         segments.append(Segment(w, l, columns[start:cut + 1], gates[start:cut], heads[start:cut]))
         start = cut
-    if ends:
-        segments.append(TapColumn(tap_net, polarity))
     return segments
 
 
@@ -253,7 +249,7 @@ def pair_row(flip):
     columns.append("tail")
     gates.append(">")
     heads.append("up")
-    return chain(25, 1.5, columns, gates, heads, (7, 23, 39, 55), "tail", "n", ends=False)
+    return chain(25, 1.5, columns, gates, heads, (7, 23, 39, 55), "tail", "n")
 
 
 def tail_group(units, head, dummies=(True, True)):
