@@ -112,3 +112,68 @@ Injector fault caught at ss only
 --------------------------------
 
 With the injector disabled, the core still starts through the OTA by itself at tt and ff within the 20 µs, and misses only at ss (startup row, 89.4 % error in the full sign-off run) and in the mismatch samples at ss. The fault is therefore judged on the startup row, which runs at every corner. The design is not changed to make the fault easier to catch.
+
+Device probes lost on extraction
+--------------------------------
+
+Once bgr_core and ota were simulated from their extracted layouts, the vref, ota_cm and ota_swing benches failed with "no such device" because extraction renumbers the devices. Each of those benches now drives a replica of the judged device (one M3 finger, a tail unit, a unit of each pair side, the output branch's four devices) from voltage-controlled copies of the drawn device's terminal voltages and reads the replica's operating point. At tt on the schematic the replica gives M3 a margin of 321.6 mV against 319.8 mV from the device itself (vref bench), and the OTA's sink margin at ss is unchanged at 32.7 mV (ota_swing bench).
+
+PNP collector taps at the cell pitch
+------------------------------------
+
+The kit's pnp_05v5_W3p40L3p40 cells placed at their 6.7 µm size leave 0.26 µm between neighbouring collector taps, under the 0.27 µm tap spacing (difftap.3 in the KLayout deck, diff/tap.3 in Magic). Tap bridges are drawn along every shared cell edge, so the collector rings merge into one.
+
+Diffusion too far from a well tap
+---------------------------------
+
+Magic's latch-up rule (LU.3) flagged p diffusion more than 15 µm from an n tap in the middle of the W 40 mirror fingers and the W 55 gate capacitors, and LU.2 and LU.3 flagged the OTA's 25 µm pair rows, 20 µm PMOS rows and 18.75 µm load rows. The mirror is drawn as two rows of W 20 fingers with an n-tap strip between them, the gate capacitors as W 27.5 fingers on the mirror's well, and the OTA has tap columns inside its rows. LVS merges the parallel fingers into the schematic's widths.
+
+Upper gate-capacitor row on the well only
+-----------------------------------------
+
+After the capacitors were split into two rows, the upper row and its tap strip reached the rest of vdd only through the n-well, which LVS refuses. Met2 links now join that tap strip to the mirror's tap ring.
+
+Small metal islands
+-------------------
+
+A 0.4 µm met3 square in the vg via stack was under the 0.24 µm² minimum area (m3.6 in both decks). Stacks that carry no wire on met3 are 0.6 µm square.
+
+Implants of the tighter resistor array
+--------------------------------------
+
+At the 6.21 by 12.88 µm pitch of the compact core, each unit's own rpm and psdm sat 0.08 and 0.26 µm from its neighbour's (rpm.2 and psdm.1, 648 errors). One rpm and one psdm shape now cover each whole resistor array. The pitch is the 0.48 µm side spacing and 0.52 µm end spacing that the PDK's own resistor array generator in Magic uses.
+
+Floating dummy resistors
+------------------------
+
+In an earlier arrangement of the resistor array, dummy units shorted end to end but tied to nothing left a floating node, and the core bench's operating point failed to a transient one that read 51.3 µA of branch current. Every resistor dummy is tied to the substrate ring at its row end.
+
+MIM keep-outs
+-------------
+
+Magic refuses a via2 under a MIM, and other met3 must stay 1.34 µm from a MIM's plate (1.2 µm in the KLayout deck). The bottom plates' vias to vdd lie beside the upper MIM row, and the vg drop and the emitter routes keep out of the plates.
+
+OTA gate contacts of neighbouring rows
+--------------------------------------
+
+Two bleed rows that share a gate bar had their gate contacts on the same fingers, 0.03 µm apart in poly (poly.2), and their two npc strips 0.19 µm apart (npc.2). The rows are 1.2 µm apart, which also keeps the contacts 0.19 µm apart, and the lower row's bar and npc reach the upper row's. Overlapping bars of one net get a single via, because two stacked vias broke the via width and spacing rules.
+
+Low-Vt implant slivers
+----------------------
+
+Cutting the OTA's tap columns out of the lvtn left slivers under the 0.38 µm width (lvtn.1a). The implants and lvtn are opened (shrunk and grown by 0.19 µm) before they are drawn.
+
+OTA ports shorted and gates floating in LVS
+-------------------------------------------
+
+In the compact OTA, the cascodes' ibias gate bar ran over the end dummy's gate tie on vss, which shorted the ports vss and ibias. The cascode row is now flush right, so the bar stops before the dummy. Two gate bars (the PMOS cascodes' vcp and one tail group's vtp) lay off the line of their nets' met3 wires, so LVS found 11 PMOS classes against 10 with those gates floating. The wires were moved over the bars.
+
+Unequal capacitance of d1 and d2
+--------------------------------
+
+In the OTA's first drawing, d2 had 13.8 fF (2.6 %) more capacitance than d1, because its bar faced the cascodes' ibias bar and the vtp wire ran on its side. The compact drawing puts a vss strap beside both bars and the bias wires beside vss, which leaves 2.6 fF (0.46 %). inp and inn differ by 1.5 fF (0.46 %).
+
+Resistor unit shorted in the drawing
+------------------------------------
+
+The planted layout fault (tests/faults/r1_unit_shorted.patch) shorts one of R1's ten units with met1. LVS catches it: after merging the series units it finds R1 with L 73.8 µm in the layout against 82 µm in the schematic. Had LVS missed it, R2/R1 would rise by 11 %. The same slip in the schematic gives VREF 1.2808 V at tt (vref_typ missed by 21 mV) and a box coefficient of 148 to 160 ppm/°C at tt, ss and ff (tc missed at every corner), from the vref and tc benches on the schematic. The bias outputs do not move, because ptat_ref has its own resistor.

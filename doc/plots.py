@@ -32,7 +32,7 @@ def main():
     for axis in (voltage_axis, current_axis):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=8)
-    figure.suptitle("lanrefbias schematic, tc bench", fontsize=10)
+    figure.suptitle("lanrefbias with bgr_core and ota extracted from their layout, tc bench", fontsize=10)
     figure.tight_layout()
     figure.savefig("doc/vref_temperature.png", dpi=90)
 
