@@ -10,7 +10,6 @@ POLY = (66, 20)
 POLY_RES = (66, 13)
 LICON = (66, 44)
 LI = (67, 20)
-LI_LABEL = (67, 5)
 MCON = (67, 44)
 MET1 = (68, 20)
 MET1_LABEL = (68, 5)
@@ -125,13 +124,6 @@ def via_point(canvas, x, y, top, size=0.4):
         via3(canvas, *box)
 
 
-def li_to_met1(canvas, x0, y0, x1, y1):
-    """li and met1 over a box at least 0.29 wide, joined by mcons"""
-    canvas.box(LI, x0, y0, x1, y1)
-    canvas.box(MET1, x0, y0, x1, y1)
-    cuts(canvas, MCON, x0, y0, x1, y1, 0.17, 0.19, 0.06)
-
-
 def diff_contacts(canvas, x_centre, y0, y1):
     """licon column on diffusion, li and met1 strips over it; returns the met1 strip"""
     canvas.box(LI, x_centre - 0.085, y0 + 0.04, x_centre + 0.085, y1 - 0.04)
@@ -146,23 +138,21 @@ def diff_contacts(canvas, x_centre, y0, y1):
     return canvas.box(MET1, x_centre - 0.115, y0 + 0.04, x_centre + 0.115, y1 - 0.04)
 
 
-def mos(canvas, x, y, polarity, w, l, nf, lvt=False, well=True, heads="top"):
-    """fingers of one width and length side by side on one diffusion, gates up
+def fingers(canvas, x, y, w, l, heads):
+    """diffusion, gates and contacts of len(heads) fingers side by side, lower left corner at (x, y)
 
-    The diffusion's lower left corner is at (x, y). Returns the x centres of the
-    nf + 1 source and drain columns, each finger's gate head box (met1) and
-    the outline of the implants and well.
+    Each entry of heads puts that finger's gate contact above ("top") or below
+    ("bottom") the diffusion. Returns the x centres of the source and drain
+    columns, their met1 strips, each finger's gate head (met1) and the diffusion's length.
     """
+    nf = len(heads)
     length = 2 * END_DIFF + nf * l + (nf - 1) * GATE_SPACE
     canvas.box(DIFF, x, y, x + length, y + w)
-    columns = []
+    columns = [snap(x + END_DIFF - 0.145)]
     gates = []
-    cx = x + END_DIFF - 0.145
-    columns.append(snap(cx))
     gx = x + END_DIFF
-    for finger in range(nf):
-        top_head = heads == "top" or (heads == "alternate" and finger % 2 == 0)
-        if top_head:
+    for finger, head in enumerate(heads):
+        if head == "top":
             canvas.box(POLY, gx, y - 0.13, gx + l, y + w + HEAD)
             hy0, hy1 = y + w + 0.235, y + w + 0.405
         else:
@@ -183,6 +173,22 @@ def mos(canvas, x, y, polarity, w, l, nf, lvt=False, well=True, heads="top"):
         columns.append(snap(gx + GATE_SPACE / 2 if finger < nf - 1 else gx + 0.145))
         gx += GATE_SPACE
     strips = [diff_contacts(canvas, cx, y, y + w) for cx in columns]
+    return columns, strips, gates, length
+
+
+def mos(canvas, x, y, polarity, w, l, nf, lvt=False, well=True, heads="top"):
+    """fingers of one width and length side by side on one diffusion, with implants and well
+
+    The diffusion's lower left corner is at (x, y). heads is "top", "bottom" or
+    "alternate" (top first). Returns the x centres of the nf + 1 source and drain
+    columns, their met1 strips, each finger's gate head box (met1), the diffusion's
+    length and the outline of the implants and well.
+    """
+    if heads == "alternate":
+        sides = ["top" if finger % 2 == 0 else "bottom" for finger in range(nf)]
+    else:
+        sides = [heads] * nf
+    columns, strips, gates, length = fingers(canvas, x, y, w, l, sides)
 
     implant = NSDM if polarity == "n" else PSDM
     canvas.box(implant, x - IMPLANT_MARGIN, y - IMPLANT_MARGIN, x + length + IMPLANT_MARGIN, y + w + IMPLANT_MARGIN)

@@ -1,7 +1,7 @@
 import klayout.db as db
 
-from layout.kit import (DIFF, LI, LICON, LVTN, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM,
-                        Canvas, diff_contacts, snap, tap, via1, via2, via_point)
+from layout.kit import (LVTN, MET1, MET2, MET3, NPC, NSDM, NWELL, PSDM, Canvas, fingers, tap, via1, via2,
+                        via_point)
 
 GAP = 0.3              # between diffusions of one row
 BAND = 0.4             # met2 band height
@@ -60,39 +60,6 @@ class Board:
         for b in pads:
             via_point(self.canvas, x, (b[1] + b[3]) / 2, 3)
         return y0, y1
-
-
-def fingers(canvas, x, y, w, l, heads):
-    """kit-style fingers on one diffusion, each head up or down"""
-    nf = len(heads)
-    length = segment_length(nf, l)
-    canvas.box(DIFF, x, y, x + length, y + w)
-    columns = [snap(x + 0.145)]
-    gates = []
-    gx = x + 0.29
-    for finger, head in enumerate(heads):
-        if head == "up":
-            canvas.box(POLY, gx, y - 0.13, gx + l, y + w + 0.485)
-            hy0, hy1 = y + w + 0.235, y + w + 0.405
-        else:
-            canvas.box(POLY, gx, y - 0.485, gx + l, y + w + 0.13)
-            hy0, hy1 = y - 0.405, y - 0.235
-        nc = max(1, int((l - 0.16 - 0.17) / 0.34 + 1e-6) + 1)
-        start = snap(gx + l / 2 - ((nc - 1) * 0.34 + 0.17) / 2)
-        for i in range(nc):
-            canvas.box(LICON, start + i * 0.34, hy0, start + i * 0.34 + 0.17, hy1)
-        canvas.box(NPC, gx - 0.14, hy0 - 0.1, gx + l + 0.14, hy1 + 0.1)
-        canvas.box(LI, gx, hy0, gx + l, hy1)
-        nm = max(1, int((l - 0.12 - 0.17) / 0.36 + 1e-6) + 1)
-        start = snap(gx + l / 2 - ((nm - 1) * 0.36 + 0.17) / 2)
-        for i in range(nm):
-            canvas.box(MCON, start + i * 0.36, hy0, start + i * 0.36 + 0.17, hy1)
-        gates.append(canvas.box(MET1, gx, hy0 - 0.03, gx + l, hy1 + 0.03))
-        gx += l
-        columns.append(snap(gx + 0.14 if finger < nf - 1 else gx + 0.145))
-        gx += 0.28
-    strips = [diff_contacts(canvas, cx, y, y + w) for cx in columns]
-    return columns, strips, gates, length
 
 
 class Segment:
@@ -160,13 +127,13 @@ def row(board, x, y, segments, bands, reach=None, pitch=None, up_bar=BAR):
             gate = gates[i]
             if net in ("<", ">"):
                 cx = columns[0] if net == "<" else columns[-1]
-                if head == "up":
+                if head == "top":
                     canvas.box(MET1, cx - 0.115, y + seg.w - 0.1, cx + 0.115, gate[3])
                 else:
                     canvas.box(MET1, cx - 0.115, gate[1], cx + 0.115, y + 0.1)
                 canvas.box(MET1, min(cx - 0.115, gate[0]), gate[1], max(cx + 0.115, gate[2]), gate[3])
                 continue
-            key = (net, head, y + seg.w if head == "up" else y, seg.pads)
+            key = (net, head, y + seg.w if head == "top" else y, seg.pads)
             bars.setdefault(key, []).append((gate[0], gate[2]))
         sx += length + GAP
 
@@ -175,7 +142,7 @@ def row(board, x, y, segments, bands, reach=None, pitch=None, up_bar=BAR):
         bx1 = max(s[1] for s in spans)
         if reach and net in reach:
             bx0, bx1 = min(bx0, reach[net] - 0.3), max(bx1, reach[net] + 0.3)
-        if head == "up":
+        if head == "top":
             by0, by1 = edge + 0.175, edge + 0.175 + up_bar
             ny0, ny1 = edge + 0.135, max(edge + 0.505, by1 - 0.1)
         else:
@@ -240,15 +207,15 @@ def pair_row(flip):
         order = order.translate(str.maketrans("AB", "BA"))
     columns = ["tail", "tail"]
     gates = ["<"]
-    heads = ["up"]
+    heads = ["top"]
     for side in order:
         drain, gate = ("d1", "inp") if side == "A" else ("d2", "inn")
         columns += [drain, "tail"]
         gates += [gate, gate]
-        heads += ["up" if side == "A" else "down"] * 2
+        heads += ["top" if side == "A" else "bottom"] * 2
     columns.append("tail")
     gates.append(">")
-    heads.append("up")
+    heads.append("top")
     return chain(25, 1.5, columns, gates, heads, (7, 23, 39, 55), "tail", "n")
 
 
@@ -279,14 +246,14 @@ def load_row(first, second):
     """ABBA groups of two fingers on vss, dummies at the ends"""
     columns = ["vss", "vss"]
     gates = ["<"]
-    heads = ["up"]
+    heads = ["top"]
     for (source, gate), up in ((first, True), (second, False), (second, False), (first, True)) * 2:
         columns += [source, "vss"]
         gates += [gate, gate]
-        heads += ["up" if up else "down"] * 2
+        heads += ["top" if up else "bottom"] * 2
     columns.append("vss")
     gates.append(">")
-    heads.append("up")
+    heads.append("top")
     return [Segment(9.375, 6, columns, gates, heads)]
 
 
@@ -331,7 +298,7 @@ def draw(layout):
     slot_x = bleed_right - segment_length(1, 10) / 2
     y = 0
     for index, count in enumerate(stacks):
-        head = "up" if index % 2 == 0 else "down"
+        head = "top" if index % 2 == 0 else "bottom"
         segments = [bleed_row(patterns[count][index % 2], head)]
         # the band next to the gate bar alternates between d1 and d2
         nets = ["vss", "d1", "d2"] if index % 2 == 0 else ["d1", "d2", "vss"]
@@ -366,9 +333,9 @@ def draw(layout):
     # nmos cascodes
     order = [("s3", "d1"), ("s4", "d2"), ("s6", "out"), ("s8", "p1")]
     order = (order + order[::-1]) * 2
-    segments = [dummy(6.25, 2, "vss", "up")]
-    segments += [cascode(6.25, 2, s, d, "ibias", "up") for s, d in order]
-    segments.append(dummy(6.25, 2, "vss", "up"))
+    segments = [dummy(6.25, 2, "vss", "top")]
+    segments += [cascode(6.25, 2, s, d, "ibias", "top") for s, d in order]
+    segments.append(dummy(6.25, 2, "vss", "top"))
     # flush right, so that the ibias bar reaching the bias column stops short of the dummy's tie
     x1 = width - 0.5
     x0 = x1 - width_of(segments)
@@ -381,13 +348,13 @@ def draw(layout):
     y = well_bottom + WELL_MARGIN
     lower_bottom = y
     order = [("s9", "p1"), ("s10", "out"), ("s10", "out"), ("s9", "p1")] * 2
-    segments = [mirror_half(("s9", "s10", "s10", "s9"), "down"), dummy(7.5, 1.5, "vdd", "down")]
-    segments += [cascode(7.5, 1.5, s, d, "vcp", "down") for s, d in order]
-    segments += [dummy(7.5, 1.5, "vdd", "down"), Segment(3, 10, ["vdd", "vcp"], [">"], ["down"], pads=False)]
+    segments = [mirror_half(("s9", "s10", "s10", "s9"), "bottom"), dummy(7.5, 1.5, "vdd", "bottom")]
+    segments += [cascode(7.5, 1.5, s, d, "vcp", "bottom") for s, d in order]
+    segments += [dummy(7.5, 1.5, "vdd", "bottom"), Segment(3, 10, ["vdd", "vcp"], [">"], ["bottom"], pads=False)]
     x0, x1 = place(segments, y, ["vdd", "vcp", "s9", "s10", "p1", "out"], pitch=0.7)
     left, right = x0, x1
     y = strap(board, "vdd", "n", 0, y + 10 + TAP_GAP, width) + TAP_GAP
-    x0, x1 = place([tail_group(["tail"] * 12, "up")], y, ["vdd", "tail", "vdd", "tail"])
+    x0, x1 = place([tail_group(["tail"] * 12, "top")], y, ["vdd", "tail", "vdd", "tail"])
     left, right = min(left, x0), max(right, x1)
     y += 10
     implants(board, "p", left, lower_bottom, right, y)
@@ -411,10 +378,10 @@ def draw(layout):
     y = well_bottom + WELL_MARGIN
     upper_bottom = y
     units = ["tail"] * 5 + ["vtp", "vbl"] + ["tail"] * 5
-    x0, x1 = place([tail_group(units, "down")], y, ["vdd", "tail", "vtp", "vbl"])
+    x0, x1 = place([tail_group(units, "bottom")], y, ["vdd", "tail", "vtp", "vbl"])
     left, right = x0, x1
     y = strap(board, "vdd", "n", 0, y + 10 + TAP_GAP, width) + TAP_GAP
-    segments = [mirror_half(("s10", "s9", "s9", "s10"), "up"), tail_group(["tail"] * 5, "up", (False, True))]
+    segments = [mirror_half(("s10", "s9", "s9", "s10"), "top"), tail_group(["tail"] * 5, "top", (False, True))]
     x0, x1 = place(segments, y, ["vdd", "tail", "s9", "s10"])
     left, right = min(left, x0), max(right, x1)
     y += 10

@@ -5,6 +5,7 @@ import tempfile
 
 import klayout.lay as lay
 import matplotlib
+from PIL import Image
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -22,9 +23,9 @@ def render(gds, png, title):
     view.zoom_fit()
     with tempfile.TemporaryDirectory() as folder:
         raw = os.path.join(folder, "view.png")
-        view.save_image(raw, 1000, 700)
+        view.save_image(raw, 640, 480)
         image = plt.imread(raw)
-    figure, axes = plt.subplots(figsize=(7.0, 5.2), dpi=110)
+    figure, axes = plt.subplots(figsize=(5.6, 4.4), dpi=90)
     axes.imshow(image)
     axes.set_axis_off()
     axes.set_title(title, fontsize=9)
@@ -32,6 +33,9 @@ def render(gds, png, title):
     figure.tight_layout()
     figure.savefig(png)
     plt.close(figure)
+
+    # a 64-colour palette keeps the committed image small
+    Image.open(png).convert("RGB").quantize(colors=64).save(png, optimize=True)
 
 
 def main():

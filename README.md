@@ -24,7 +24,7 @@ The voltage comes from a three-PMOS bandgap core (emitter ratio 8, 10 µA a bran
 
 | Block | Ports | Function |
 |---|---|---|
-| `bgr_core` | vdd vss vg va vb vref | M1 to M3 (pfet_01v8, 4 × W 40 L 10 each), Q1 (1 unit) on va, R1 (10 units) over Q2 (8 units) at vb, R2 (88 units) over Q3 (1 unit) at vref, drain resistors RD1 and RD2 (each the resistance of R2) from M1 to va and from M2 to vb, 45 pF Cc from vdd to vg |
+| `bgr_core` | vdd vss vg va vb vref | M1 to M3 (pfet_01v8, 4 × W 40 L 10 each), Q1 (1 unit) on va, R1 (10 units) over Q2 (8 units) at vb, R2 (88 units) over Q3 (1 unit) at vref, drain resistors RD1 and RD2 (each the resistance of R2) from M1 to va and from M2 to vb, about 53 pF Cc from vdd to vg (lvt gate capacitors under MIM) |
 | `ota` | vdd vss inp inn out ibias | PMOS-input symmetrical cascode OTA, about 35 µA a side with 25 µA of it bled off below the pair, out rising with inp, biased from 5 µA into ibias |
 | `ptat_ref` | vdd vss pg na iota isu iout0 iout1 iout2 iout3 | amplifier-forced ΔVBE/R cell (R3 50 units), 5 µA into iota, 1 µA into isu, 10 µA into each iout |
 | `startup_ref` | vdd vss pg | pulls pg down through a bounded current while a replica of ptat_ref's mirror unit carries less than about 0.1 to 0.4 µA |
@@ -35,35 +35,52 @@ Resistors of R1 and R2 are res_high_po units of W 5.73 µm (about 537 Ω), so R2
 
 ## Results
 
-All figures below come from one run of `make signoff` (`signoff run signoff/lanrefbias.toml`) on 2026-12-25, with the circuits and benches of the commit that adds this table, on the schematic with estimated wire loads. Nothing is drawn or extracted yet. Corners: tt is 1.8 V and 27 °C, ss is 1.62 V and -40 °C with resistors and capacitors high, ff is 1.98 V and 125 °C with them low.
+Two full runs give the figures below. The schematic columns come from one run of `make signoff` on 2026-12-25 at the commit that closed the corners on the schematic, with estimated wire loads on every block. The extracted columns come from one run of `make signoff` on 2026-12-25 at the commit that adds this table, with `bgr_core` and `ota` simulated from the netlists that Magic extracts from their drawn layouts (capacitance only) and `ptat_ref`, `startup_ref` and `startup_core` still schematics. signoff marks the whole reference's rows "on the schematic" because those three blocks are not drawn. Corners: tt is 1.8 V and 27 °C, ss is 1.62 V and -40 °C with resistors and capacitors high, ff is 1.98 V and 125 °C with them low.
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| VREF (V) | 1.14 to 1.26 at tt, 1.10 to 1.30 | 1.2236 | 1.2208 | 1.2207 |
-| each bias output held at 1.2 V (µA) | 8.5 to 11.5 at tt, 5.5 to 18 | 9.89 | 6.92 | 14.58 |
-| temperature coefficient, box, -40 to 125 °C (ppm/°C) | ≤ 50 (stretch 30) | 18.2 | 20.9 | 19.2 |
-| PSRR, worst from 1 Hz to 10 kHz (dB) | ≥ 45 | 67.6 | 59.1 | 67.3 |
-| PSRR at 125 °C and 1.62 V (dB) | ≥ 45 | | 58.9 | 61.7 |
-| noise at 10 kHz (nV/√Hz) | ≤ 300 at tt (stretch 200) | 283.9 | | |
-| VREF sigma, 30 mismatch samples at 27 °C and at 125 °C (mV) | ≤ 16 | 4.54, 5.06 | | |
-| bias output sigma/mean, 30 mismatch samples at 27 °C (%) | ≤ 3 | 2.13 to 2.39 | | |
-| bias output change over 1.62 to 1.98 V (%) | ≤ 3 | 0.39 | 0.31 | 0.65 |
-| VREF error 20 µs after a 10 µs ramp (%) | ≤ 1 | 6.3e-6 | 6.8e-6 | 1.8e-5 |
-| bias output error 20 µs after the ramp (%) | ≤ 1 | 0.0011 | 0.022 | 0.0016 |
-| VREF and bias outputs 200 µs after a 1 ms ramp, 0 and 10 pF more on vref (%) | ≤ 1 | 6.3e-6 | 6.8e-6 | 1.8e-5 |
-| the same 20 µs after a 100 µs drop to 0 V or 0.8 V (%) | ≤ 1 | 0.0020 | 0.030 | 0.0014 |
-| VREF error after the 10 µs ramp, worst of 30 mismatch samples (%) | ≤ 1 | | 5.3e-5 | |
-| core start-up current into va in operation (nA) | ≤ 1 | 0.0011 | 0.0008 | 0.013 |
-| supply current, bias outputs excluded (µA) | ≤ 160 at tt | 143.1 | | |
-| phase margin, core loop and reference loop (°) | ≥ 45 | 56.7, 70.1 | 62.0, 69.2 | 50.6, 70.4 |
-| OTA input pair VSD at 125 °C (mV) | ≥ 150 | 354 | 425 | 283 |
-| iout(125 °C)/iout(-40 °C) | 1.45 to 1.70 | 1.582 | 1.579 | 1.583 |
+| Row | Limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+|---|---|---|---|---|---|---|---|
+| VREF (V) | 1.14 to 1.26 at tt, 1.10 to 1.30 | 1.2236 | 1.2236 | 1.2208 | 1.2208 | 1.2207 | 1.2207 |
+| each bias output held at 1.2 V (µA) | 8.5 to 11.5 at tt, 5.5 to 18 | 9.89 | 9.89 | 6.92 | 6.92 | 14.58 | 14.58 |
+| temperature coefficient, box, -40 to 125 °C (ppm/°C) | ≤ 50 (stretch 30) | 18.2 | 18.2 | 20.9 | 20.9 | 19.2 | 19.2 |
+| PSRR, worst from 1 Hz to 10 kHz (dB) | ≥ 45 | 67.6 | 67.5 | 59.1 | 58.9 | 67.3 | 67.3 |
+| PSRR at 125 °C and 1.62 V (dB) | ≥ 45 | | | 58.9 | 59.0 | 61.7 | 61.7 |
+| noise at 10 kHz (nV/√Hz) | ≤ 300 at tt (stretch 200) | 283.9 | 283.9 | | | | |
+| VREF sigma, 30 mismatch samples at 27 °C and at 125 °C (mV) | ≤ 16 | 4.54, 5.06 | 4.59, 5.03 | | | | |
+| bias output sigma/mean, 30 mismatch samples at 27 °C (%) | ≤ 3 | 2.13 to 2.39 | 2.13 to 2.39 | | | | |
+| bias output change over 1.62 to 1.98 V (%) | ≤ 3 | 0.39 | 0.39 | 0.31 | 0.31 | 0.65 | 0.65 |
+| VREF error 20 µs after a 10 µs ramp (%) | ≤ 1 | 6.3e-6 | 2.4e-6 | 6.8e-6 | 7.2e-6 | 1.8e-5 | 2.7e-5 |
+| bias output error 20 µs after the ramp (%) | ≤ 1 | 0.0011 | 0.0036 | 0.022 | 0.017 | 0.0016 | 0.0011 |
+| VREF and bias outputs 200 µs after a 1 ms ramp, 0 and 10 pF more on vref (%) | ≤ 1 | 6.3e-6 | 4.7e-6 | 6.8e-6 | 7.1e-6 | 1.8e-5 | 2.7e-5 |
+| the same 20 µs after a 100 µs drop to 0 V or 0.8 V (%) | ≤ 1 | 0.0020 | 0.0022 | 0.030 | 0.034 | 0.0014 | 0.0017 |
+| VREF error after the 10 µs ramp, worst of 30 mismatch samples (%) | ≤ 1 | | | 5.3e-5 | 5.4e-5 | | |
+| core start-up current into va in operation (nA) | ≤ 1 | 0.0011 | 0.0011 | 0.0008 | 0.0008 | 0.013 | 0.013 |
+| supply current, bias outputs excluded (µA) | ≤ 160 at tt | 143.1 | 143.1 | | | | |
+| phase margin, core loop and reference loop (°) | ≥ 45 | 56.7, 70.1 | 55.4, 70.1 | 62.0, 69.2 | 60.7, 69.2 | 50.6, 70.4 | 49.3, 70.4 |
+| OTA input pair VSD at 125 °C (mV) | ≥ 150 | 354 | 354 | 425 | 424 | 283 | 283 |
+| iout(125 °C)/iout(-40 °C) | 1.45 to 1.70 | 1.582 | 1.582 | 1.579 | 1.579 | 1.583 | 1.583 |
 
-`make crossings` ran the shortest benches at 40 crossings of process (tt, ss, ff, sf and fs), temperature, supply and passives on the same day and commit as the table; every row was met at every crossing (least phase margin 49.8° at ff, 125 °C, 1.98 V, passives high; least PSRR at 125 °C and 1.62 V 56.8 dB; least OTA pair VSD when hot 179 mV at fs; box coefficient 18.7 to 26.4 ppm/°C). The report is `doc/crossings.rst`.
+The drawn blocks' own configurations (`signoff/bgr_core.toml` and `signoff/ota.toml`, in the same run) pass DRC in the PDK's KLayout deck and in Magic's full rules, match in LVS, and meet their block rows on the extracted netlist: the core's branch current with its loop closed by the testbench is 10.21, 7.14 and 15.16 µA at tt, ss and ff (5.5 to 18 µA), and the OTA's input noise at 10 kHz is 11.35, 9.73 and 13.67 nV/√Hz (at most 18).
 
-Unmet items, each with its reason, are listed in `signoff/pending`, which CI prints. In short, the model (model_agreement) and the drawn and extracted core are not built yet, and the OTA's cascoded sink keeps 32.7 mV instead of 100 mV at 0.25 V output at ss. The curves of VREF and one bias output over temperature are in `doc/vref_temperature.png` (made by `make plots` from the tc bench at the same commit).
+CROSSINGS
+
+Unmet items, each with its reason, are listed in `signoff/pending`, which CI prints. In short, the model (model_agreement) is not built yet, the noise stretch of 200 nV/√Hz is not met, and the OTA's cascoded sink keeps 34.4 mV instead of 100 mV at 0.25 V output at ss. The curves of VREF and one bias output over temperature are in `doc/vref_temperature.png` (made by `make plots` from the tc bench, with the drawn blocks extracted, at the same commit as the extracted columns).
 
 ![VREF and iout0 over temperature](doc/vref_temperature.png)
+
+## Layout
+
+`layout/draw.py` draws `bgr_core` and `ota` with klayout.db and writes `build/gds/bgr_core.gds` and `build/gds/ota.gds` (`make layout`). Transistors, resistor units, MIM capacitors, taps and vias are drawn from the PDK's layers by the few functions of `layout/kit.py`. The PNP is the PDK's own pnp_05v5_W3p40L3p40 cell, read from the PDK when the script runs. GDS is never committed, so CI draws it before it signs off.
+
+| Block | Bounding box | Area | Matching |
+|---|---|---|---|
+| `bgr_core` | 147.4 × 186.3 µm | 27,459 µm² | PNP array of 5 × 6 cells: Q1 at the centre of a 3 × 3 block with Q2's eight units around it, Q3 in a fourth column, a ring of dummies and a substrate tie ring. M1 to M3 as two rows of W 20 fingers, each D AA BB CCCC BB AA D with dummies D. R1 and R2 in one array of five rows of 22 units, R1 down and up the two centre columns and R2 in the rest, with a dummy at both ends of every row. RD1 and RD2 interleaved in one row with end dummies. Cc as 20 lvt gate-capacitor fingers under seven MIM units. |
+| `ota` | 116.3 × 161.2 µm | 18,740 µm² | Input pair in its own well on tail, two rows of 60 W 25 fingers in A B B A order swapped between the rows, with end dummies. Tail units in rows above and below the pair. NMOS loads M3/M4 and M8/M6 as A B B A with end dummies, cascodes in a mirrored order, PMOS mirror and cascodes as A B B A, bleed stacks of the two sides interleaved. |
+
+Both blocks together take 46,199 µm² (0.046 mm²). The images below are made by `make layout-plots` (`layout/plot.py`) from the drawn GDS.
+
+![bgr_core layout](doc/layout_bgr_core.png) ![ota layout](doc/layout_ota.png)
+
+A planted layout fault (`tests/faults/r1_unit_shorted.patch`) shorts one of R1's ten units in the drawing. signoff's fault check applies it to a copy of the project, redraws it with `make layout`, and LVS must fail.
 
 ## Use
 
@@ -77,7 +94,7 @@ Run the tests (the measurement tests, then the whole sign-off):
 
     make test
 
-Both targets first run `make deps`, which installs the pinned Python packages of `requirements.txt` (numpy, matplotlib, pytest). `make typical` fails, naming the reason, when a bench leaves no table or a row reads "not measured". `.ci/run` runs the same `make deps`, prints `signoff/pending` and runs `make test`.
+Both targets first run `make deps`, which installs the pinned Python packages of `requirements.txt` (numpy, matplotlib, pytest, klayout, pillow), and `make layout`, which draws the two blocks. `make test` then runs `signoff run` on each configuration: `signoff/lanrefbias.toml` (the whole reference), `signoff/bgr_core.toml` and `signoff/ota.toml` (the drawn blocks). `make typical` fails, naming the reason, when a bench leaves no table or a row reads "not measured". `.ci/run` runs the same `make deps`, prints `signoff/pending` and runs `make test`.
 
 Run the shortest benches at the 40 crossings of process (tt, ss, ff, sf, fs), temperature (-40 and 125 °C), supply (1.62 and 1.98 V) and passives (high and low), eight at a time, and write `doc/crossings.rst` (about 10 minutes on 8 cores, outside CI):
 
@@ -92,7 +109,8 @@ It exits with an error when a crossing fails to run or a row is missed that `sig
 | `spice/` | one subcircuit a block, and the top level |
 | `benches/` | ngspice decks, with `fixture.sp` holding the supply feed and the loads that every whole-reference bench shares |
 | `measurement/` | box-method coefficient, worst picks, sweep and rawfile readers, run after the decks by `python3 -m measurement.post` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the whole reference and of the two drawn blocks, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `layout/` | the drawing of `bgr_core` and `ota` (`make layout`) and the images of it (`make layout-plots`) |
 | `scripts/` | the crossing run (`make crossings`) |
 | `doc/` | design notes, the design review, the crossing report and the datasheet curves |
