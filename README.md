@@ -61,7 +61,7 @@ Two full runs give the figures below. The schematic columns come from one run of
 
 The drawn blocks' own configurations (`signoff/bgr_core.toml` and `signoff/ota.toml`, in the same run) pass DRC in the PDK's KLayout deck and in Magic's full rules, match in LVS, and meet their block rows on the extracted netlist: the core's branch current with its loop closed by the testbench is 10.21, 7.14 and 15.16 µA at tt, ss and ff (5.5 to 18 µA), and the OTA's input noise at 10 kHz is 11.35, 9.73 and 13.67 nV/√Hz (at most 18).
 
-CROSSINGS
+`make crossings` ran the shortest benches at 40 crossings of process (tt, ss, ff, sf and fs), temperature, supply and passives on 2026-12-25, with `bgr_core` and `ota` extracted, on the layouts and circuits of the extracted columns; every row was met at every crossing (least phase margin 48.4° at ff, 125 °C, 1.98 V, passives high; least PSRR 51.1 dB at sf, -40 °C, 1.62 V, passives low; least PSRR at 125 °C and 1.62 V 56.8 dB; least OTA pair VSD when hot 178 mV at fs; box coefficient 18.8 to 26.4 ppm/°C). On the schematic the same run had given a least phase margin of 49.8°. The report is `doc/crossings.rst`.
 
 Unmet items, each with its reason, are listed in `signoff/pending`, which CI prints. In short, the model (model_agreement) is not built yet, the noise stretch of 200 nV/√Hz is not met, and the OTA's cascoded sink keeps 34.4 mV instead of 100 mV at 0.25 V output at ss. The curves of VREF and one bias output over temperature are in `doc/vref_temperature.png` (made by `make plots` from the tc bench, with the drawn blocks extracted, at the same commit as the extracted columns).
 
@@ -74,7 +74,7 @@ Unmet items, each with its reason, are listed in `signoff/pending`, which CI pri
 | Block | Bounding box | Area | Matching |
 |---|---|---|---|
 | `bgr_core` | 147.4 × 186.3 µm | 27,459 µm² | PNP array of 5 × 6 cells: Q1 at the centre of a 3 × 3 block with Q2's eight units around it, Q3 in a fourth column, a ring of dummies and a substrate tie ring. M1 to M3 as two rows of W 20 fingers, each D AA BB CCCC BB AA D with dummies D. R1 and R2 in one array of five rows of 22 units, R1 down and up the two centre columns and R2 in the rest, with a dummy at both ends of every row. RD1 and RD2 interleaved in one row with end dummies. Cc as 20 lvt gate-capacitor fingers under seven MIM units. |
-| `ota` | 116.3 × 161.2 µm | 18,740 µm² | Input pair in its own well on tail, two rows of 60 W 25 fingers in A B B A order swapped between the rows, with end dummies. Tail units in rows above and below the pair. NMOS loads M3/M4 and M8/M6 as A B B A with end dummies, cascodes in a mirrored order, PMOS mirror and cascodes as A B B A, bleed stacks of the two sides interleaved. |
+| `ota` | 116.3 × 161.2 µm | 18,740 µm² | Input pair in its own well on tail, two rows of 60 W 25 fingers in A B B A order swapped between the rows, with end dummies. Tail units in rows above and below the pair. NMOS loads M3/M4 and M8/M6 as A B B A with end dummies, NMOS cascodes in a mirrored order with end dummies, the PMOS mirror as two A B B A halves (one in each vdd well, the second swapped) without dummies, PMOS cascodes as A B B A with end dummies, bleed stacks of the two sides interleaved. |
 
 Both blocks together take 46,199 µm² (0.046 mm²). The images below are made by `make layout-plots` (`layout/plot.py`) from the drawn GDS.
 
@@ -96,7 +96,7 @@ Run the tests (the measurement tests, then the whole sign-off):
 
 Both targets first run `make deps`, which installs the pinned Python packages of `requirements.txt` (numpy, matplotlib, pytest, klayout, pillow), and `make layout`, which draws the two blocks. `make test` then runs `signoff run` on each configuration: `signoff/lanrefbias.toml` (the whole reference), `signoff/bgr_core.toml` and `signoff/ota.toml` (the drawn blocks). `make typical` fails, naming the reason, when a bench leaves no table or a row reads "not measured". `.ci/run` runs the same `make deps`, prints `signoff/pending` and runs `make test`.
 
-Run the shortest benches at the 40 crossings of process (tt, ss, ff, sf, fs), temperature (-40 and 125 °C), supply (1.62 and 1.98 V) and passives (high and low), eight at a time, and write `doc/crossings.rst` (about 10 minutes on 8 cores, outside CI):
+Run the shortest benches at the 40 crossings of process (tt, ss, ff, sf, fs), temperature (-40 and 125 °C), supply (1.62 and 1.98 V) and passives (high and low), eight at a time, and write `doc/crossings.rst` (about 45 minutes on 8 cores with the drawn blocks extracted, outside CI):
 
     make crossings
 
