@@ -61,7 +61,7 @@ Two full runs give the figures below. The schematic columns come from one run of
 
 The drawn blocks' own configurations (`signoff/bgr_core.toml` and `signoff/ota.toml`, in the same run) pass DRC in the PDK's KLayout deck and in Magic's full rules, match in LVS, and meet their block rows on the extracted netlist: the core's branch current with its loop closed by the testbench is 10.21, 7.14 and 15.16 µA at tt, ss and ff (5.5 to 18 µA), and the OTA's input noise at 10 kHz is 11.35, 9.73 and 13.67 nV/√Hz (at most 18).
 
-`make crossings` ran the shortest benches at 40 crossings of process (tt, ss, ff, sf and fs), temperature, supply and passives on 2026-12-25, with `bgr_core` and `ota` extracted, on the layouts and circuits of the extracted columns; every row was met at every crossing (least phase margin 48.4° at ff, 125 °C, 1.98 V, passives high; least PSRR 51.1 dB at sf, -40 °C, 1.62 V, passives low; least PSRR at 125 °C and 1.62 V 56.8 dB; least OTA pair VSD when hot 178 mV at fs; box coefficient 18.8 to 26.4 ppm/°C). On the schematic the same run had given a least phase margin of 49.8°. The report is `doc/crossings.rst`.
+`make crossings` ran the shortest benches at 40 crossings of process (tt, ss, ff, sf and fs), temperature, supply and passives on 2026-12-25, with `bgr_core` and `ota` extracted, on the layouts and circuits of the extracted columns; every row was met at every crossing (least phase margin 48.4° at ff, 125 °C, 1.98 V, passives high; least PSRR 51.1 dB at sf, -40 °C, 1.62 V, passives low; least PSRR at 125 °C and 1.62 V 56.8 dB; least OTA pair VSD when hot 178 mV at fs; box coefficient 18.8 to 26.4 ppm/°C). The previous crossing run, on the schematic with estimated wire loads, gave a least phase margin of 49.8°. The report is `doc/crossings.rst`.
 
 Unmet items, each with its reason, are listed in `signoff/pending`, which CI prints. In short, the model (model_agreement) is not built yet, the noise stretch of 200 nV/√Hz is not met, and the OTA's cascoded sink keeps 34.4 mV instead of 100 mV at 0.25 V output at ss. The curves of VREF and one bias output over temperature are in `doc/vref_temperature.png` (made by `make plots` from the tc bench, with the drawn blocks extracted, at the same commit as the extracted columns).
 
