@@ -35,7 +35,7 @@ Resistors of R1 and R2 are res_high_po units of W 5.73 µm (about 537 Ω), so R2
 
 ## Results
 
-Two full runs give the figures below. The schematic columns come from one run of `make signoff` on 2026-12-25 at the commit that closed the corners on the schematic, with estimated wire loads on every block. The extracted columns come from one run of `make signoff` on 2026-12-25 at the commit that adds this table, with `bgr_core` and `ota` simulated from the netlists that Magic extracts from their drawn layouts (capacitance only) and `ptat_ref`, `startup_ref` and `startup_core` still schematics. signoff marks the whole reference's rows "on the schematic" because those three blocks are not drawn. Corners: tt is 1.8 V and 27 °C, ss is 1.62 V and -40 °C with resistors and capacitors high, ff is 1.98 V and 125 °C with them low.
+Two full runs give the figures below. The schematic columns come from one run of `make signoff` on 2026-12-25 at the commit that closed the corners on the schematic, with estimated wire loads on every block. The extracted columns come from one run of `make signoff` on 2026-12-25 with the circuits, benches and layouts of the commit that adds this table (the clean-clone CI run of the final commit gave the same figures), with `bgr_core` and `ota` simulated from the netlists that Magic extracts from their drawn layouts (capacitance only) and `ptat_ref`, `startup_ref` and `startup_core` still schematics. signoff marks the whole reference's rows "on the schematic" because those three blocks are not drawn. Corners: tt is 1.8 V and 27 °C, ss is 1.62 V and -40 °C with resistors and capacitors high, ff is 1.98 V and 125 °C with them low.
 
 | Row | Limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|
