@@ -1,6 +1,6 @@
 from layout import kit
-from layout.kit import (LI, LICON, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, RPM, TAP,
-                        Canvas, cuts, mim, mos, pnp_cell, resistor, via1, via2, via3, via_point)
+from layout.kit import (LI, MET1, MET2, MET3, MET4, NWELL, PSDM, RPM, TAP, Canvas, mim, mos, pnp_cell, resistor,
+                        tap, via1, via2, via3, via_point)
 
 TAP_WIDTH = 0.5
 LINE = 0.6
@@ -20,39 +20,9 @@ LINKS = (40.0, 60.0, 90.0)
 def ring(canvas, x0, y0, x1, y1, polarity):
     """tap ring of TAP_WIDTH inside the given outline; returns the met1 boxes (bottom, top, left, right)"""
     t = TAP_WIDTH
-    sides = [(x0, y0, x1, y0 + t), (x0, y1 - t, x1, y1), (x0, y0 + t, x0 + t, y1 - t), (x1 - t, y0 + t, x1, y1 - t)]
-    implant = PSDM if polarity == "p" else NSDM
-    metal = []
-    for index, (a, b, c, d) in enumerate(sides):
-        canvas.box(TAP, a, b, c, d)
-        canvas.box(implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
-        if index < 2:
-            canvas.box(LI, a + 0.04, b + 0.04, c - 0.04, d - 0.04)
-            metal.append(canvas.box(MET1, a + 0.04, b + 0.04, c - 0.04, d - 0.04))
-            cuts(canvas, LICON, a, b, c, d, 0.17, 0.17, 0.12)
-            cuts(canvas, MCON, a, b, c, d, 0.17, 0.19, 0.12)
-        else:
-            canvas.box(LI, a + 0.04, b - 0.1, c - 0.04, d + 0.1)
-            metal.append(canvas.box(MET1, a + 0.04, b - 0.1, c - 0.04, d + 0.1))
-            cuts(canvas, LICON, a, b + 0.2, c, d - 0.2, 0.17, 0.17, 0.12, 0.0)
-            cuts(canvas, MCON, a, b + 0.2, c, d - 0.2, 0.17, 0.19, 0.12, 0.0)
-    return metal
-
-
-def strip(canvas, x0, y0, x1, y1, polarity):
-    """straight tap strip whose li and met1 may run into a ring at both ends"""
-    canvas.box(TAP, x0, y0, x1, y1)
-    canvas.box(PSDM if polarity == "p" else NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    horizontal = x1 - x0 > y1 - y0
-    grow = (0.1, 0.0) if horizontal else (0.0, 0.1)
-    canvas.box(LI, x0 + 0.04 - grow[0], y0 + 0.04 - grow[1], x1 - 0.04 + grow[0], y1 - 0.04 + grow[1])
-    if horizontal:
-        cuts(canvas, LICON, x0 + 0.2, y0, x1 - 0.2, y1, 0.17, 0.17, 0.0, 0.12)
-        cuts(canvas, MCON, x0 + 0.2, y0, x1 - 0.2, y1, 0.17, 0.19, 0.0, 0.12)
-    else:
-        cuts(canvas, LICON, x0, y0 + 0.2, x1, y1 - 0.2, 0.17, 0.17, 0.12, 0.0)
-        cuts(canvas, MCON, x0, y0 + 0.2, x1, y1 - 0.2, 0.17, 0.19, 0.12, 0.0)
-    return canvas.box(MET1, x0 + 0.04 - grow[0], y0 + 0.04 - grow[1], x1 - 0.04 + grow[0], y1 - 0.04 + grow[1])
+    return [tap(canvas, x0, y0, x1, y0 + t, polarity), tap(canvas, x0, y1 - t, x1, y1, polarity),
+            tap(canvas, x0, y0 + t, x0 + t, y1 - t, polarity, joined=True),
+            tap(canvas, x1 - t, y0 + t, x1, y1 - t, polarity, joined=True)]
 
 
 def centre(box):
@@ -197,7 +167,7 @@ def mirror(canvas, x, y):
     well = (x - 1.3, y - 1.58, x + length + 1.26, upper_y + 21.98)
     canvas.box(NWELL, *well)
     bottom, top, _, _ = ring(canvas, well[0] + 0.18, well[1] + 0.18, well[2] - 0.18, well[3] - 0.18, "n")
-    middle = strip(canvas, well[0] + 0.68, y + 20.6, well[2] - 0.68, y + 21.1, "n")
+    middle = tap(canvas, well[0] + 0.68, y + 20.6, well[2] - 0.68, y + 21.1, "n", joined=True)
 
     # drain buses over the fingers
     buses = [{"vref": y + 16.95, "d2": y + 17.95, "d1": y + 18.95},
@@ -246,8 +216,8 @@ def gate_caps(canvas, x, y, reach):
             mos(canvas, x, upper_y, "p", 27.5, 10, 10, lvt=True, well=False, heads="top")]
     length = rows[0]["length"]
     canvas.box(NWELL, x - 0.4, y - 0.67, x + length + 0.4, upper_y + 29.18)
-    middle = strip(canvas, x, y + 28.1, x + length, y + 28.6, "n")
-    strip(canvas, x, upper_y + 28.5, x + length, upper_y + 29.0, "n")
+    middle = tap(canvas, x, y + 28.1, x + length, y + 28.6, "n", joined=True)
+    tap(canvas, x, upper_y + 28.5, x + length, upper_y + 29.0, "n", joined=True)
     for row, device in enumerate(rows):
         for column, metal in zip(device["columns"], device["strips"]):
             low, high = (metal[3] - 0.1, middle[1] + 0.1) if row == 0 else (middle[3] - 0.1, metal[1] + 0.1)
@@ -345,7 +315,7 @@ def draw(layout):
     strip_y = array_top + 1.0
     ring_top = strip_y + 0.5 + 1.0 + RD_LENGTH + 2 * HEAD + 1.5
     bottom, top, left, right = ring(canvas, field_x, 0, field_x + field_width, ring_top, "p")
-    middle = strip(canvas, field_x + 0.5, strip_y, field_x + field_width - 0.5, strip_y + 0.5, "p")
+    middle = tap(canvas, field_x + 0.5, strip_y, field_x + field_width - 0.5, strip_y + 0.5, "p", joined=True)
     resistors = resistor_array(canvas, field_x + 1.5, 1.5)
     drains = drain_array(canvas, field_x + 14.7, strip_y + 1.5, middle[1] + 0.1, top[3] - 0.1)
 

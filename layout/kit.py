@@ -200,19 +200,28 @@ def mos(canvas, x, y, polarity, w, l, nf, lvt=False, well=True, heads="top"):
     return {"columns": columns, "strips": strips, "gates": gates, "length": length, "outline": outline}
 
 
-def tap(canvas, x0, y0, x1, y1, polarity):
+def tap(canvas, x0, y0, x1, y1, polarity, joined=False):
     """substrate (p) or well (n) tap strip with li and met1 over it; at least 0.41 across
 
-    li and met1 stop 0.04 short of each end, so strips that meet at a ring's corner
-    need li and met1 of their own across the joint.
+    li and met1 stop 0.04 short of each end. A joined strip's li and met1 run 0.06
+    past both ends of its length instead, so that they merge with the ring or strip
+    that it meets, and its cuts keep 0.2 from those ends.
     """
     canvas.box(TAP, x0, y0, x1, y1)
     implant = PSDM if polarity == "p" else NSDM
     canvas.box(implant, x0 - IMPLANT_MARGIN, y0 - IMPLANT_MARGIN, x1 + IMPLANT_MARGIN, y1 + IMPLANT_MARGIN)
-    canvas.box(LI, x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
-    cuts(canvas, LICON, x0, y0, x1, y1, 0.17, 0.17, 0.12)
-    cuts(canvas, MCON, x0, y0, x1, y1, 0.17, 0.19, 0.12)
-    return canvas.box(MET1, x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
+    reach_x = reach_y = -0.04
+    margin_x = margin_y = 0.12
+    if joined:
+        if x1 - x0 > y1 - y0:
+            reach_x, margin_x = 0.06, 0.2
+        else:
+            reach_y, margin_y = 0.06, 0.2
+    metal = (x0 - reach_x, y0 - reach_y, x1 + reach_x, y1 + reach_y)
+    canvas.box(LI, *metal)
+    cuts(canvas, LICON, x0, y0, x1, y1, 0.17, 0.17, margin_x, margin_y)
+    cuts(canvas, MCON, x0, y0, x1, y1, 0.17, 0.19, margin_x, margin_y)
+    return canvas.box(MET1, *metal)
 
 
 def resistor(canvas, x, y, w, l):
