@@ -138,6 +138,11 @@ def diff_contacts(canvas, x_centre, y0, y1):
     return canvas.box(MET1, x_centre - 0.115, y0 + 0.04, x_centre + 0.115, y1 - 0.04)
 
 
+def finger_length(nf, l):
+    """diffusion length of nf fingers of gate length l on one diffusion"""
+    return 2 * END_DIFF + nf * l + (nf - 1) * GATE_SPACE
+
+
 def fingers(canvas, x, y, w, l, heads):
     """diffusion, gates and contacts of len(heads) fingers side by side, lower left corner at (x, y)
 
@@ -146,7 +151,7 @@ def fingers(canvas, x, y, w, l, heads):
     columns, their met1 strips, each finger's gate head (met1) and the diffusion's length.
     """
     nf = len(heads)
-    length = 2 * END_DIFF + nf * l + (nf - 1) * GATE_SPACE
+    length = finger_length(nf, l)
     canvas.box(DIFF, x, y, x + length, y + w)
     columns = [snap(x + END_DIFF - 0.145)]
     gates = []

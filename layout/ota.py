@@ -1,7 +1,7 @@
 import klayout.db as db
 
-from layout.kit import (LVTN, MET1, MET2, MET3, NPC, NSDM, NWELL, PSDM, Canvas, fingers, tap, via1, via2,
-                        via_point)
+from layout.kit import (LVTN, MET1, MET2, MET3, NPC, NSDM, NWELL, PSDM, Canvas, finger_length, fingers, tap,
+                        via1, via2, via_point)
 
 GAP = 0.3              # between diffusions of one row
 BAND = 0.4             # met2 band height
@@ -18,10 +18,6 @@ HEAD_GAP = 0.875       # tap edge to the heads of a row
 TAP_HEIGHT = 0.41
 WELL_SPACE = 1.27
 WELL_MARGIN = 0.18
-
-
-def segment_length(nf, l):
-    return 0.58 + nf * l + (nf - 1) * 0.28
 
 
 class Board:
@@ -76,7 +72,7 @@ class Segment:
 
     @property
     def length(self):
-        return segment_length(len(self.gates), self.l)
+        return finger_length(len(self.gates), self.l)
 
 
 class TapColumn:
@@ -155,7 +151,6 @@ def row(board, x, y, segments, bands, reach=None, pitch=None, up_bar=BAR):
         if pads:
             board.pads.append((net, bar))
     return x1
-
 
 
 def region(x0, y0, x1, y1, grow=0.0):
@@ -293,9 +288,9 @@ def draw(layout):
     bias = [("ibias", "ibias"), ("ibias", "ibias"), ("vtp", "ibias"), ("vcp", "ibias"), ("vbl", "vbl")]
     patterns = {5: ["PNNPP", "NPPNN"], 4: ["PNNP", "NPPN"]}
     stacks = [5, 5, 5, 5, 5, 5, 4, 4]
-    bleed_left = xc - (segment_length(10, 10) + GAP + segment_length(1, 10)) / 2
-    bleed_right = bleed_left + segment_length(10, 10) + GAP + segment_length(1, 10)
-    slot_x = bleed_right - segment_length(1, 10) / 2
+    bleed_left = xc - (finger_length(10, 10) + GAP + finger_length(1, 10)) / 2
+    bleed_right = bleed_left + finger_length(10, 10) + GAP + finger_length(1, 10)
+    slot_x = bleed_right - finger_length(1, 10) / 2
     y = 0
     for index, count in enumerate(stacks):
         head = "top" if index % 2 == 0 else "bottom"
