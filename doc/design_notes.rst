@@ -171,7 +171,7 @@ In the compact OTA, the cascodes' ibias gate bar ran over the end dummy's gate t
 Unequal capacitance of d1 and d2
 --------------------------------
 
-In the OTA's first drawing, d2 had 13.8 fF (2.6 %) more capacitance than d1, because its bar faced the cascodes' ibias bar and the vtp wire ran on its side. The compact drawing puts a vss strap beside both bars and the bias wires beside vss, which leaves 2.6 fF (0.46 %). inp and inn differ by 1.5 fF (0.46 %).
+In the OTA's first drawing, d2 had 13.8 fF (2.6 %) more capacitance than d1 in the netlist from ``signoff extract``, because its bar faced the cascodes' ibias bar and the vtp wire ran on its side. The compact drawing puts a vss strap beside both bars and the bias wires beside vss, which leaves 2.6 fF (0.46 %). inp and inn differ by 1.5 fF (0.46 %).
 
 Resistor unit shorted in the drawing
 ------------------------------------
