@@ -1,0 +1,630 @@
+lanrefbias datasheet
+====================
+
+lanrefbias is a bandgap voltage and PTAT current reference for SKY130 (sky130A). It supplies a reference voltage of about 1.22 V (VREF) to the LDOs of an application processor and four PTAT bias currents of 10 µA at 27 °C to its PLL charge pumps and thermal sensors. It runs from a 1.62 to 1.98 V supply over -40 to 125 °C. Its headline figure is the VREF noise density at 10 kHz, which is 283.9 nV/√Hz at typical against a limit of 300 nV/√Hz. There is no trim, and every figure below is before trim.
+
+VREF comes from a three-PMOS bandgap core (``bgr_core``) with an emitter ratio of 8 and 10 µA in each branch. Its error amplifier (``ota``) is a symmetrical cascode OTA with a pfet_01v8_lvt input pair in deep weak inversion. A separate amplifier-forced ΔVBE/R reference (``ptat_ref``) biases the OTA and drives the four bias outputs through pfet_01v8_lvt mirrors. Each self-biased loop has its own start-up circuit (``startup_ref`` and ``startup_core``). Every block is built from the PDK's devices only.
+
+::
+
+                 +-------------+  pg   +-------------+
+                 | startup_ref |<----->|  ptat_ref   |----> iout0..iout3 (10 uA, PTAT)
+                 +-------------+       +--+-------+--+
+                                          |       |
+                                   iota 5 uA      isu 1 uA
+                                          v       v
+                 +-------------+  vg   +-----+   +--------------+
+      vref <-----|  bgr_core   |<------| ota |   | startup_core |
+                 |             |--vb-->| inp |   |              |
+                 |             |--va-->| inn |   |              |
+                 +-------------+       +-----+   +------+-------+
+                        ^ va                            |  senses vg
+                        +-- 1 uA while the core is off -+
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 38 40
+
+   * - Pin
+     - Direction
+     - Description
+     - Condition
+   * - ``vdd``
+     - supply
+     - Supply of every block. The bias output currents are drawn from it as well.
+     - 1.62 to 1.98 V.
+   * - ``vss``
+     - ground
+     - Ground of every block, the body of every NMOS and resistor, and the collector of every PNP.
+     - Must be the substrate potential, because the PNP collectors are the p-substrate.
+   * - ``vref``
+     - output
+     - Reference voltage, 1.2236 V at typical.
+     - Drives MOS gates only. Its DC output resistance is about 49 kΩ, so a DC load needs a buffer.
+   * - ``iout0``
+     - output
+     - PTAT bias current sourced from ``vdd``, 9.89 µA at typical.
+     - Must flow into a load that holds the pin near 1.2 V and does not hold it above ``vdd`` while the supply comes up.
+   * - ``iout1``
+     - output
+     - As ``iout0``.
+     - As ``iout0``.
+   * - ``iout2``
+     - output
+     - As ``iout0``.
+     - As ``iout0``.
+   * - ``iout3``
+     - output
+     - As ``iout0``.
+     - As ``iout0``.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Range
+   * - Supply ``vdd``
+     - 1.62 to 1.98 V, 1.8 V typical. The testbenches feed it through 1 Ω.
+   * - Temperature
+     - -40 to 125 °C, 27 °C typical.
+   * - Process
+     - tt, ss and ff at sign-off. The crossing run adds sf and fs.
+   * - Supply ramps simulated
+     - 10 µs and 1 ms from 0 V. Drops to 0 V and to 0.8 V for 100 µs, returning in 10 µs.
+   * - Bias output voltage
+     - Each output is held at 1.2 V by its load. In the start-up and supply-current testbenches the hold is 1.2 V scaled by ``vdd`` over its final value, so that no output is driven above ``vdd`` while the supply ramps. No other output voltage was simulated.
+   * - Bias output load
+     - Every testbench loads all four outputs. An open output was not simulated.
+   * - ``vref`` load
+     - The gate of a pfet_01v8 of W 20 µm and L 1 µm (source, drain and body on ``vdd``) and a MIM capacitor of 22 × 22 µm to ``vss``, about 0.97 pF at the 2 fF/µm² of the core's own MIM units. The 1 ms ramp and supply-drop testbenches also run with a 70 × 70 µm MIM more (about 9.8 pF). No DC load.
+
+The sign-off corners are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - ``vdd``
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 °C
+     - typical
+   * - ss
+     - ss
+     - 1.62 V
+     - -40 °C
+     - high
+   * - ff
+     - ff
+     - 1.98 V
+     - 125 °C
+     - low
+
+The crossing run adds the 40 combinations of process (tt, ss, ff, sf and fs), temperature (-40 and 125 °C), supply (1.62 and 1.98 V) and passives (high and low). A crossing is written as process, temperature, supply and passives, for example sf, -40 °C, 1.62 V, high.
+
+Electrical characteristics
+--------------------------
+
+The figures come from the runs below. Each is a run of ``signoff``, which judges every figure against its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Run
+     - Contents
+   * - schematic
+     - One ``make signoff`` on 2026-12-25 at the commit that closed the corners on the schematic (figures recorded in commit 4ba8890). Every block is a schematic with estimated wire loads.
+   * - extracted
+     - One ``make signoff`` on 2026-12-25 with the circuits, testbenches and layouts of commit 5986c32. ``bgr_core`` and ``ota`` are simulated from the netlists that Magic extracts from their layouts (capacitance only), and ``ptat_ref``, ``startup_ref`` and ``startup_core`` are schematics. The clean-clone CI run of the same design gave the same figures.
+   * - crossing
+     - ``make crossings`` on 2026-12-25, the shortest testbenches at the 40 crossings with ``bgr_core`` and ``ota`` extracted, on the layouts and circuits of the extracted run (report generated from commit b6a7423).
+   * - check
+     - ``signoff sim`` of the ``vref`` and ``ota_swing`` testbenches at ss on 2026-12-25 at commit fd2fba8, whose circuits, testbenches and layout geometry are those of the extracted run. It gave the extracted run's VREF (1.2208 V), bias output (6.92 µA) and OTA sink margin (34.4 mV) at ss.
+
+Source names the netlist. "Extracted core" means ``bgr_core`` and ``ota`` extracted with the other blocks as schematics, "extracted OTA" and "extracted bgr_core" mean that block alone as extracted, and "schematic" means every block in the testbench as a schematic. ``signoff`` labels every figure of the whole reference "on the schematic", because three of its blocks are not drawn yet. For a row with a window the worst figure is the one nearest either end. The ``psrr`` testbench sweeps from 1 Hz, which stands for the specification's DC. A row from the crossing run gives the least figure over the crossings that the row is read at. Those crossings include the ss corner and the ff corner, but not tt at 27 °C. A stretch row is printed and gates nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 14 10 10 16
+
+   * - Characteristic (row)
+     - Limit
+     - Worst
+     - Corner
+     - Source
+     - Run
+     - Status
+   * - VREF at typical, V (``vref_typ``)
+     - 1.14 to 1.26
+     - 1.2236
+     - tt
+     - extracted core
+     - extracted
+     - met
+   * - VREF, V (``vref``)
+     - 1.10 to 1.30
+     - 1.2236
+     - tt
+     - extracted core
+     - extracted
+     - met
+   * - Each bias output at typical, held at 1.2 V, µA (``iout_typ``)
+     - 8.5 to 11.5
+     - 9.89
+     - tt
+     - extracted core
+     - extracted
+     - met
+   * - Each bias output, held at 1.2 V, µA (``iout``)
+     - 5.5 to 18
+     - 6.92
+     - ss
+     - extracted core
+     - extracted
+     - met
+   * - VREF temperature coefficient, box method, -40 to 125 °C, R2/R1 fixed, ppm/°C (``tc``)
+     - at most 50
+     - 20.9
+     - ss
+     - extracted core
+     - extracted
+     - met
+   * - The same, stretch (``tc_stretch``)
+     - at most 30
+     - 20.9
+     - ss
+     - extracted core
+     - extracted
+     - met
+   * - PSRR at ``vref``, worst from 1 Hz to 10 kHz, dB (``psrr``)
+     - at least 45
+     - 58.9
+     - ss
+     - extracted core
+     - extracted
+     - met
+   * - VREF noise density at 10 kHz, .noise estimate, nV/√Hz (``noise``)
+     - at most 300
+     - 283.9
+     - tt
+     - extracted core
+     - extracted
+     - met
+   * - The same, stretch (``noise_stretch``)
+     - at most 200
+     - 283.9
+     - tt
+     - extracted core
+     - extracted
+     - unmet (stretch)
+   * - VREF sigma, 30 fixed-seed mismatch samples at 27 °C, mV (``vref_sigma``)
+     - at most 16
+     - 4.54
+     - tt
+     - schematic
+     - schematic
+     - met
+   * - VREF sigma, 1,000 mismatch samples, model estimate, mV
+     - none
+     - MODEL-FIGURE
+     - MODEL-FIGURE
+     - model
+     - MODEL-FIGURE
+     - model not built
+   * - Change of each bias output held at 1.2 V over 1.62 to 1.98 V, % (``bias_line``)
+     - at most 3
+     - 0.65
+     - ff
+     - schematic
+     - schematic
+     - met
+   * - VREF error 20 µs after a 10 µs supply ramp, % (``startup``)
+     - at most 1
+     - 2.7e-5
+     - ff
+     - extracted core
+     - extracted
+     - met
+   * - Supply current, bias outputs excluded, µA (``idd``)
+     - at most 160
+     - 143.1
+     - tt
+     - extracted core
+     - extracted
+     - met
+   * - Loop-gain phase margin, core loop and reference loop, ° (``pm``)
+     - at least 45
+     - 49.3 (core), 69.2 (reference)
+     - ff (core), ss (reference)
+     - extracted core
+     - extracted
+     - met
+   * - Largest gap between the model's VREF over temperature and the transistor sweep, mV (``model_agreement``)
+     - at most 1.5 at every corner
+     - MODEL-FIGURE
+     - MODEL-FIGURE
+     - model
+     - MODEL-FIGURE
+     - pending (model not built)
+   * - VREF noise from 0.1 to 10 Hz, model estimate, µV peak-to-peak and µV rms
+     - none
+     - MODEL-FIGURE
+     - MODEL-FIGURE
+     - model
+     - MODEL-FIGURE
+     - model not built
+   * - Bounding box of the drawn ``bgr_core``, µm² (``core_area``)
+     - none (reported)
+     - 27,459
+     - none
+     - layout
+     - extracted
+     - reported
+   * - Bounding box of the drawn ``ota``, µm² (``ota_area``)
+     - none (reported)
+     - 18,740
+     - none
+     - layout
+     - extracted
+     - reported
+   * - Each bias output's error 20 µs after a 10 µs supply ramp, % (``bias_startup``)
+     - at most 1
+     - 0.017
+     - ss
+     - extracted core
+     - extracted
+     - met
+   * - VREF and each bias output 200 µs after a 1 ms supply ramp, with 0 and 10 pF more on ``vref``, % (``startup_slow``)
+     - at most 1
+     - 2.7e-5
+     - ff
+     - extracted core
+     - extracted
+     - met
+   * - VREF and each bias output 20 µs after the supply returns in 10 µs from 100 µs at 0 V or 0.8 V, with 0 and 10 pF more on ``vref``, % (``startup_cycle``)
+     - at most 1
+     - 0.034
+     - ss
+     - extracted core
+     - extracted
+     - met
+   * - VREF error 20 µs after a 10 µs supply ramp, worst of 30 fixed-seed mismatch samples, % (``startup_mismatch``)
+     - at most 1
+     - 5.4e-5
+     - ss
+     - extracted core
+     - extracted
+     - met
+   * - Least supply current during the 10 µs ramp, µA (``startup_supply_current``)
+     - at least 0
+     - 0.547
+     - ff, -40 °C, 1.62 V, low
+     - extracted core
+     - crossing
+     - met
+   * - Current from the core start-up circuit into ``va`` in operation, nA (``core_start_leak``)
+     - at most 1
+     - 0.013
+     - ff
+     - extracted core
+     - extracted
+     - met
+   * - VREF sigma, 30 fixed-seed mismatch samples at 125 °C, mV (``vref_sigma_hot``)
+     - at most 16
+     - 5.06
+     - tt, 125 °C
+     - schematic
+     - schematic
+     - met
+   * - Sigma/mean of each bias output, 30 fixed-seed mismatch samples at 27 °C, % (``iout_sigma_0`` to ``iout_sigma_3``)
+     - at most 3
+     - 2.39
+     - tt
+     - extracted core
+     - extracted
+     - met
+   * - PSRR at 125 °C and 1.62 V, worst from 1 Hz to 10 kHz, dB (``psrr_hot_low``)
+     - at least 45
+     - 59.0
+     - ss, 125 °C, 1.62 V
+     - extracted core
+     - extracted
+     - met
+   * - iout(125 °C)/iout(-40 °C) of each bias output (``ptat_ratio``)
+     - 1.45 to 1.70
+     - 1.583
+     - ff
+     - extracted core
+     - extracted
+     - met
+   * - VSD - 2 VSDsat of M3, mV (``m3_headroom``)
+     - at least 0
+     - 209.4
+     - ss
+     - extracted core
+     - check
+     - met
+   * - OTA tail VSD - VSDsat with the inputs at a PNP's VBE at 10 µA, mV (``ota_cm_margin``)
+     - at least 0
+     - 30.05
+     - sf, -40 °C, 1.62 V, high
+     - extracted OTA
+     - crossing
+     - met
+   * - Least VSD of the OTA input pair at 125 °C, mV (``ota_pair_hot``)
+     - at least 150
+     - 283
+     - ff
+     - extracted OTA
+     - extracted
+     - met
+   * - Least VDS - VDSsat of the OTA output devices with the output at 0.25 V and 1.0 V, mV (``ota_swing``)
+     - at least 0
+     - 34.4
+     - ss
+     - extracted OTA
+     - check
+     - met
+   * - Least VDS - VDSsat of the OTA's cascoded sink with the output at 0.25 V and 1.0 V, mV (``ota_sink_cascode``)
+     - at least 100
+     - 34.4
+     - ss
+     - extracted OTA
+     - extracted
+     - unmet
+   * - Least VDS - VDSsat of the PTAT reference's devices at -40 °C and 1.62 V, mV (``ptat_headroom``)
+     - at least 0
+     - 269.8
+     - fs, -40 °C, 1.62 V, low
+     - schematic
+     - crossing
+     - met
+   * - OTA input-referred noise at 10 kHz, nV/√Hz (``ota_noise``)
+     - at most 18
+     - 11.35
+     - tt
+     - extracted OTA
+     - extracted
+     - met
+   * - OTA open-loop DC gain, stretch, dB (``ota_gain``)
+     - at least 70
+     - 85.8
+     - fs, 125 °C, 1.98 V, low
+     - extracted OTA
+     - crossing
+     - met
+   * - Branch current of the drawn core with its loop closed by the testbench, µA (``core_current``)
+     - 5.5 to 18
+     - 7.14
+     - ss
+     - extracted bgr_core
+     - extracted
+     - met
+
+The rows that the specification judges on the schematic read the same or nearly so in the extracted run, which gave a VREF sigma of 4.59 mV at 27 °C and 5.03 mV at 125 °C and a bias output change of 0.65 % over the supply range.
+
+The supply current row excludes the bias outputs. With the four outputs at 9.89 µA each, the whole supply current at tt is 143.1 + 4 × 9.89 = 182.7 µA (computed from the two rows).
+
+Two rows are unmet and listed as pending:
+
+- ``noise_stretch`` reads 283.9 nV/√Hz against 200. The flicker noise of Q1, a single PNP unit at 10 µA, alone gives about 165 nV/√Hz, so the stretch figure is out of reach without a larger Q1.
+- ``ota_sink_cascode`` reads 34.4 mV (32.7 mV on the schematic) against 100 mV with the OTA output at 0.25 V at ss. The two sink devices share 0.25 V. An uncascoded long-channel sink would hold the OTA gain near 60 dB and cost about 5 dB of PSRR, so the cascode stays. In the closed loop the core gate ``vg`` sits at 0.374 V at ss (check run), above the 0.25 V of this row.
+
+The Python model of the reference's errors and noise is not built yet, so its three figures (the agreement with the transistor sweep, the 1,000-sample spread and the 0.1 to 10 Hz noise) read MODEL-FIGURE. The agreement row and the model's planted fault are listed as pending.
+
+Typical curves
+--------------
+
+.. figure:: datasheet_vref_temperature.png
+   :alt: VREF over temperature at tt, ss and ff with the model curve
+
+   VREF from -40 to 125 °C at tt, ss and ff from the ``tc`` testbench with ``bgr_core`` and ``ota`` extracted, with the model's curve as a model estimate.
+
+.. figure:: datasheet_psrr.png
+   :alt: PSRR at vref over frequency
+
+   Supply rejection at ``vref`` over frequency from the ``psrr`` testbench with ``bgr_core`` and ``ota`` extracted.
+
+.. figure:: datasheet_noise.png
+   :alt: VREF noise density from 1 Hz to 100 kHz
+
+   VREF noise density from 1 Hz to 100 kHz, a .noise estimate with ``bgr_core`` and ``ota`` extracted and the testbench load on ``vref``.
+
+.. figure:: datasheet_startup.png
+   :alt: VREF and a bias output during a supply ramp
+
+   VREF and the bias outputs while the supply ramps up, from the start-up testbenches with ``bgr_core`` and ``ota`` extracted.
+
+.. figure:: datasheet_bias_temperature.png
+   :alt: Bias output current over temperature
+
+   Bias output current held at 1.2 V from -40 to 125 °C from the ``tc`` testbench with ``bgr_core`` and ``ota`` extracted.
+
+.. figure:: datasheet_vref_histogram.png
+   :alt: Histogram of VREF over mismatch samples
+
+   VREF over the model's 1,000 mismatch samples, a model estimate, with the 30 transistor samples of the ``mismatch`` testbench.
+
+Application notes
+-----------------
+
+The vref load
+~~~~~~~~~~~~~
+
+``vref`` is the top of the core's output branch. M3 copies the loop's branch current into R2 and Q3, and the loop itself senses ``va`` and ``vb`` only, so ``vref`` is outside the loop. With M3 taken as an ideal current source, the DC output resistance of ``vref`` is R2 plus the emitter resistance of Q3. It is computed from the circuit as follows and was not simulated:
+
+- R2 is 88 res_high_po units of W 5.73 µm and L 8.2 µm. The kit's model gives 531 Ω a unit at typical and 27 °C (68 Ω of heads and 463 Ω of body), so R2 is 46.7 kΩ.
+- The branch current at tt is 10.21 µA (``core_current`` row, extracted run). VT ln 8 / R1 with R1 at 10 units (5.31 kΩ) gives 53.8 mV / 5.31 kΩ = 10.1 µA, which agrees within 1 %.
+- Q3's emitter resistance is VT / I = 25.9 mV / 10.21 µA = 2.5 kΩ.
+- The output resistance is therefore 46.7 + 2.5 = 49.3 kΩ at tt. It is higher when hot and at the high resistor corner, because it follows R2.
+
+A DC current drawn from ``vref`` lowers VREF by the load current times 49.3 kΩ, and a current pushed in raises it by the same amount. Leakage acts in the same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DC load or leakage
+     - Change of VREF (computed)
+   * - 20 nA
+     - 1.0 mV
+   * - 100 nA
+     - 4.9 mV, about the 30-sample VREF sigma
+   * - 250 nA
+     - 12.3 mV, about 1 % of VREF
+   * - 1 µA
+     - 49 mV
+
+A leakage that grows with temperature also bends VREF over temperature, and the temperature coefficient above holds only with no DC load. ``vref`` must therefore drive MOS gates only, and any DC load, a resistive divider for example, needs a buffer between ``vref`` and the load.
+
+The phase margins in the table come from the ``loop`` testbench with the fixture's load on ``vref`` (the pfet_01v8 gate of W 20 µm and L 1 µm and about 0.97 pF of MIM). Because ``vref`` is outside the core loop, a larger capacitor on ``vref`` reaches the loop only through M3's gate-drain capacitance. The loop was not simulated with more capacitance on ``vref``. The 1 ms ramp and supply-drop testbenches ran with about 9.8 pF more and met their rows.
+
+Start-up
+~~~~~~~~
+
+Both loops of the reference can hold a state with no current, so each has a start-up circuit that stays connected and lets go once its loop runs.
+
+``startup_ref`` senses three replicas of ``ptat_ref``'s mirror unit (pfet_01v8_lvt, W 8 µm, L 4 µm) on ``pg`` into a sink of twelve long nfet_01v8 in series. While the replicas carry less than the sink (92 to 374 nA a branch over the 40 crossings), an inverter holds a pull-down on ``pg``, which draws 4 to 16 µA with ``pg`` at ``vdd``. In operation each branch carries about 1.4 µA or more and the pull-down is off.
+
+``startup_core`` senses the core's own current with a pfet_01v8 of W 4 µm and L 10 µm on ``vg``, a tenth of an M1 finger, into a diode. While the core is off, the 1 µA that ``ptat_ref`` sends into ``isu`` stands high, and an inverter on ``isu`` turns on an injector that steers this current into ``va``. Once the core carries 2 to 4 µA, a sink at eight times the sensed current takes all of ``isu``, and the inverter turns the injector off. In operation the injector leaks at most 0.013 nA into ``va`` (``core_start_leak`` row). ``startup_core`` does not sense ``vref``, so a charge held on the ``vref`` capacitor through a supply drop cannot keep the injector off. After release, each start-up circuit draws less than 0.6 µA.
+
+The testbenches start the reference from a supply ramp and after supply drops, with every final value taken from an operating point at the final supply, so a loop that stays in a wrong state reads as a large error. They read the error at a fixed time after the supply settles and do not measure the settling time itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Case
+     - Worst error, %
+     - Corner
+     - Run
+   * - 10 µs ramp, VREF 20 µs after the ramp
+     - 2.7e-5
+     - ff
+     - extracted
+   * - 10 µs ramp, each bias output 20 µs after the ramp
+     - 0.017
+     - ss
+     - extracted
+   * - 10 µs ramp, VREF, 30 mismatch samples at ss
+     - 5.4e-5
+     - ss
+     - extracted
+   * - 1 ms ramp, VREF and bias outputs 200 µs after the ramp, 0 and 9.8 pF more on ``vref``
+     - 2.7e-5
+     - ff
+     - extracted
+   * - 100 µs at 0 V or 0.8 V, back in 10 µs, VREF and bias outputs 20 µs later, 0 and 9.8 pF more on ``vref``
+     - 0.034
+     - ss
+     - extracted
+   * - Every case above except the mismatch samples, at the 40 crossings
+     - 0.061
+     - tt, -40 °C, 1.98 V, low (bias output after the 10 µs ramp)
+     - crossing
+
+VREF and the bias outputs are therefore within 0.061 % of their final values at the time each row reads them (20 µs after a 10 µs ramp or a drop, 200 µs after a 1 ms ramp), in every case that was simulated. Other ramp times and drop depths were not simulated. The supply current never goes negative during the 10 µs ramp (least 0.547 µA over the crossings), so no output drives current back into ``vdd`` while the bias output loads follow the supply.
+
+A bias output load that holds its pin at 1.2 V while ``vdd`` is still below 1.2 V forward-biases the output drain junction. Such a load must follow the supply up, as the testbenches' loads do.
+
+A filter capacitor on ``vref`` slows its final approach (next section). The table there gives the 1 % settling time of the ``vref`` node for each capacitance, which adds to the core's own start-up.
+
+Noise filtering
+~~~~~~~~~~~~~~~
+
+A capacitor C from ``vref`` to ``vss`` forms a low-pass filter with the output resistance, with its corner at 1/(2π × 49.3 kΩ × C). To first order every noise source of the reference reaches ``vref`` as a current into this node through M3, R2 or Q3, so the pole filters all of them. Noise on ``vg`` also couples to ``vref`` through M3's gate-drain capacitance, which this estimate leaves out. The table below is computed, not simulated. The 10 kHz density scales the 283.9 nV/√Hz of the ``noise`` row (tt) by the single pole. The settling time is that of C charged from 0 V by M3's 10.21 µA against R2 and Q3 (Q3 taken as an ideal diode) to within 1 % of 1.2236 V, about 0.26 µs a picofarad. The MIM area assumes 2 fF/µm².
+
+.. list-table::
+   :header-rows: 1
+
+   * - C
+     - Corner frequency
+     - Noise at 10 kHz, nV/√Hz
+     - 1 % settling of vref
+     - MIM area
+   * - 10 pF
+     - 323 kHz
+     - 284
+     - 2.6 µs
+     - 5,000 µm²
+   * - 100 pF
+     - 32.3 kHz
+     - 271
+     - 26 µs
+     - 50,000 µm²
+   * - 1 nF
+     - 3.2 kHz
+     - 87
+     - 256 µs
+     - 0.5 mm²
+
+A capacitor above about 78 pF pushes the 1 % settling of ``vref`` past 20 µs, the time that the ``startup`` row allows. Only 9.8 pF more than the fixture's load was simulated.
+
+The filter does not reduce the 0.1 to 10 Hz flicker noise. Its corner would have to lie below 0.1 Hz, which takes 32 µF. The model's estimate of VREF's 0.1 to 10 Hz noise is MODEL-FIGURE (µV peak-to-peak and µV rms).
+
+Layout
+------
+
+``bgr_core`` and ``ota`` are drawn by ``layout/draw.py`` with klayout.db on the PDK's layers, with the PDK's own pnp_05v5_W3p40L3p40 cell for every PNP (``make layout``). In the extracted run both pass DRC in the PDK's KLayout deck and in Magic's full rules and match in LVS. ``ptat_ref``, ``startup_ref`` and ``startup_core`` are not drawn yet and are simulated as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bounding box
+     - Area
+   * - ``bgr_core``
+     - 147.4 × 186.3 µm
+     - 27,459 µm²
+   * - ``ota``
+     - 116.3 × 161.2 µm
+     - 18,740 µm²
+   * - Both
+     -
+     - 46,199 µm² (0.046 mm²)
+
+The areas are the bounding boxes printed by the extracted run (rows ``core_area`` and ``ota_area``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Devices
+     - Arrangement
+   * - Q1, Q2, Q3
+     - PNP array of 5 × 6 cells. Q1 at the centre of a 3 × 3 block with Q2's eight units around it, Q3 in a fourth column, a ring of dummies and a substrate tie ring.
+   * - M1, M2, M3
+     - Two rows of W 20 µm fingers, each D AA BB CCCC BB AA D with dummies D.
+   * - R1, R2
+     - One array of five rows of 22 units, R1 down and up the two centre columns, a dummy at both ends of every row.
+   * - RD1, RD2
+     - Interleaved in one row with end dummies.
+   * - Cc
+     - 20 lvt gate-capacitor fingers under seven MIM units.
+   * - OTA input pair
+     - Its own well on the tail, two rows of 60 W 25 µm fingers in A B B A order swapped between the rows, with end dummies. Tail units in rows above and below.
+   * - OTA NMOS loads and cascodes
+     - Loads as A B B A with end dummies, cascodes in a mirrored order with end dummies, bleed stacks of the two sides interleaved.
+   * - OTA PMOS mirror and cascodes
+     - Mirror as two A B B A halves, one in each ``vdd`` well, the second swapped, without dummies. Cascodes as A B B A with end dummies.
+
+.. figure:: layout_bgr_core.png
+   :alt: bgr_core layout
+
+   ``bgr_core`` as drawn, from ``make layout-plots``.
+
+.. figure:: layout_ota.png
+   :alt: ota layout
+
+   ``ota`` as drawn, from ``make layout-plots``.
