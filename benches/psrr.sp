@@ -5,7 +5,7 @@ vhref href 0 1.2
 xdut vdd 0 vref iout0 iout1 iout2 iout3 lanrefbias
 
 .control
-ac dec 10 1 10k
+ac dec 10 1 1meg
 set wr_singlescale
 set wr_vecnames
 let gain = mag(v(vref))
