@@ -5,7 +5,7 @@ vhref href 0 1.2
 xdut vdd 0 vref iout0 iout1 iout2 iout3 lanrefbias
 
 .control
-noise v(vref) vsupply dec 10 1k 100k 1
+noise v(vref) vsupply dec 10 1 100k 1
 setplot noise1
 set filetype=ascii
 write noise.raw
