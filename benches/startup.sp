@@ -6,6 +6,8 @@ xdut vdd 0 vref iout0 iout1 iout2 iout3 lanrefbias
 * the holds follow the supply, so that no output is back-driven while vdd is low
 ehref href 0 vdd 0 {1.2/vdd}
 
+.save v(vdd) v(vref) i(vsupply) i(vhold0) i(vhold1) i(vhold2) i(vhold3)
+
 .control
 op
 let vref_final = v(vref)
@@ -16,6 +18,10 @@ end
 
 * final values come from the operating point above, so a held wrong state reads as a large error
 tran 20n 30u uic
+set wr_singlescale
+set wr_vecnames
+let iout0 = i(vhold0)
+wrdata startup.txt v(vdd) v(vref) iout0
 let idd_ua = -i(vsupply)*1e6
 meas tran idd_min_ua min idd_ua from=0.5u to=10u
 meas tran vref_late find v(vref) at=30u
