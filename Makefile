@@ -2,7 +2,7 @@ CONFIG := signoff/lanrefbias.toml
 CONFIGS := $(CONFIG) signoff/bgr_core.toml signoff/ota.toml
 BENCHES := vref tc psrr noise mismatch bias startup idd loop
 
-.PHONY: deps layout layout-plots test pytest signoff typical crossings plots clean
+.PHONY: deps layout layout-plots test pytest signoff typical crossings datasheet clean
 
 # pinned python packages of the measurement code and the plots
 deps:
@@ -59,10 +59,19 @@ typical: layout
 crossings: layout
 	python3 scripts/crossings.py run -j 8
 
-# datasheet curves, from the tc bench at each corner
-plots: layout
-	@for corner in tt ss ff; do signoff sim $(CONFIG) tc --corner $$corner --out build/signoff/plots_$$corner >/dev/null; done
-	python3 doc/plots.py
+# datasheet curves in doc/, from the benches with bgr_core and ota extracted
+# and from the model bench; signoff sim takes every core unless -j says
+# otherwise, and --samples 0 leaves out the start-up row's 30 mismatch runs
+datasheet: layout
+	signoff sim $(CONFIG) tc --corner tt,ss,ff -j 2 --out build/signoff/datasheet_tc
+	signoff sim $(CONFIG) psrr --corner tt,ss,ff -j 2 --out build/signoff/datasheet_psrr
+	signoff sim $(CONFIG) noise --corner tt -j 2 --out build/signoff/datasheet_noise
+	signoff sim $(CONFIG) startup --corner tt --samples 0 -j 2 --out build/signoff/datasheet_startup
+	signoff sim $(CONFIG) mismatch --corner tt -j 2 --out build/signoff/datasheet_mismatch
+	@for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) model --corner $$corner -j 2 --out build/signoff/datasheet_model_$$corner || exit 1; \
+	done
+	python3 doc/datasheet_plots.py
 
 clean:
 	rm -rf build
