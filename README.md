@@ -63,9 +63,28 @@ The drawn blocks' own configurations (`signoff/bgr_core.toml` and `signoff/ota.t
 
 `make crossings` ran the shortest benches at 40 crossings of process (tt, ss, ff, sf and fs), temperature, supply and passives on 2026-12-25, with `bgr_core` and `ota` extracted, on the layouts and circuits of the extracted columns; every row was met at every crossing (least phase margin 48.4° at ff, 125 °C, 1.98 V, passives high; least PSRR 51.1 dB at sf, -40 °C, 1.62 V, passives low; least PSRR at 125 °C and 1.62 V 56.8 dB; least OTA pair VSD when hot 178 mV at fs; box coefficient 18.8 to 26.4 ppm/°C). The previous crossing run, on the schematic with estimated wire loads, gave a least phase margin of 49.8°. The report is `doc/crossings.rst`.
 
-Unmet items, each with its reason, are listed in `signoff/pending`, which CI prints. In short, the model (model_agreement) is not built yet, the noise stretch of 200 nV/√Hz is not met, and the OTA's cascoded sink keeps 34.4 mV instead of 100 mV at 0.25 V output at ss. The curves of VREF and one bias output over temperature are in `doc/vref_temperature.png` (made by `make plots` from the tc bench, with the drawn blocks extracted, at the same commit as the extracted columns).
+Unmet items, each with its reason, are listed in `signoff/pending`, which CI prints. In short, the model (model_agreement) is not built yet, the noise stretch of 200 nV/√Hz is not met, and the OTA's cascoded sink keeps 34.4 mV instead of 100 mV at 0.25 V output at ss.
 
-![VREF and iout0 over temperature](doc/vref_temperature.png)
+## Datasheet curves
+
+`make datasheet` runs the benches below with `signoff sim`, each into its own folder `build/signoff/datasheet_BENCH` (the model bench into `build/signoff/datasheet_model_CORNER`), and `doc/datasheet_plots.py` draws the curves from what they wrote. Every transistor curve is simulated with `bgr_core` and `ota` extracted and the other blocks as schematics. The benches take about 4.5 minutes on two cores.
+
+| Image | Curves | Benches and corners |
+|---|---|---|
+| `doc/vref_temperature.png` | VREF from -40 to 125 °C, with the model's curve over each corner's | tc and model, at tt, ss and ff |
+| `doc/bias_temperature.png` | iout0 to iout3 held at 1.2 V, from -40 to 125 °C | tc, at tt, ss and ff |
+| `doc/psrr.png` | PSRR from 1 Hz to 1 MHz | psrr, at tt, ss and ff |
+| `doc/noise.png` | VREF noise density from 1 Hz to 100 kHz, .noise estimate | noise, at tt |
+| `doc/startup.png` | vdd, vref and iout0 over the 10 µs supply ramp and 20 µs after it | startup, at tt |
+| `doc/vref_histogram.png` | VREF of the model's 1,000 mismatch samples, with the 30 transistor samples over them | model and mismatch, at tt |
+
+The 30 transistor samples are read from the logs of the mismatch bench's runs (`spec/mismatch/tt_sample_N/run.log`), because `spec/values.csv` keeps only their sigma. The model's curves need the model bench, which is not built yet, so `make datasheet` stops at its run. `python3 doc/datasheet_plots.py` then draws the four images of the transistor benches and stops, naming the model's missing file. Until the model bench exists, `doc/vref_temperature.png` still shows the earlier curves of VREF and iout0 from the tc bench, and `doc/vref_histogram.png` does not exist.
+
+![VREF over temperature](doc/vref_temperature.png)
+
+![Bias outputs over temperature](doc/bias_temperature.png) ![PSRR](doc/psrr.png)
+
+![VREF noise density](doc/noise.png) ![Start-up](doc/startup.png)
 
 ## Layout
 
