@@ -1,6 +1,6 @@
 CONFIG := signoff/lanrefbias.toml
 CONFIGS := $(CONFIG) signoff/bgr_core.toml signoff/ota.toml
-BENCHES := vref tc psrr noise mismatch bias startup idd loop
+BENCHES := vref tc psrr noise mismatch bias startup idd loop model
 
 .PHONY: deps layout layout-plots test pytest signoff typical crossings datasheet clean
 

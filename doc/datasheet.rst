@@ -43,7 +43,7 @@ Pins
    * - ``vref``
      - output
      - Reference voltage, 1.2236 V at typical.
-     - Drives MOS gates only. Its DC output resistance is about 49 kΩ, so a DC load needs a buffer.
+     - Drives MOS gates only. Its DC output resistance is about 50 kΩ, so a DC load needs a buffer.
    * - ``iout0``
      - output
      - PTAT bias current sourced from ``vdd``, 9.89 µA at typical.
@@ -465,12 +465,12 @@ The vref load
 
 ``vref`` is the top of the core's output branch. M3 copies the loop's branch current into R2 and Q3, and the loop itself senses ``va`` and ``vb`` only, so ``vref`` is outside the loop. With M3 taken as an ideal current source, the DC output resistance of ``vref`` is R2 plus the emitter resistance of Q3. It is computed from the circuit as follows and was not simulated:
 
-- R2 is 88 res_high_po units of W 5.73 µm and L 8.2 µm. The kit's model gives 531 Ω a unit at typical and 27 °C (68 Ω of heads and 463 Ω of body), so R2 is 46.7 kΩ.
-- The branch current at tt is 10.21 µA (``core_current`` row, extracted run). VT ln 8 / R1 with R1 at 10 units (5.31 kΩ) gives 53.8 mV / 5.31 kΩ = 10.1 µA, which agrees within 1 %.
+- R2 is 88 res_high_po units of W 5.73 µm and L 8.2 µm. The kit's model gives 537 Ω a unit at tt and 27 °C (73 Ω of head and 464 Ω of body, from the model bench's unit simulations at tt), so R2 is 47.3 kΩ.
+- The branch current at tt is 10.21 µA (``core_current`` row, extracted run). VT ln 8 / R1 with R1 at 10 units (5.37 kΩ) gives 53.8 mV / 5.37 kΩ = 10.0 µA. The model finds 1.09 mV more ΔVBE from the PNPs' series resistance, which brings it to 10.21 µA.
 - Q3's emitter resistance is VT / I = 25.9 mV / 10.21 µA = 2.5 kΩ.
-- The output resistance is therefore 46.7 + 2.5 = 49.3 kΩ at tt. It is higher when hot and at the high resistor corner, because it follows R2.
+- The output resistance is therefore 47.3 + 2.5 = 49.8 kΩ at tt. It is higher when hot and at the high resistor corner, because it follows R2.
 
-A DC current drawn from ``vref`` lowers VREF by the load current times 49.3 kΩ, and a current pushed in raises it by the same amount. Leakage acts in the same way.
+A DC current drawn from ``vref`` lowers VREF by the load current times 49.8 kΩ, and a current pushed in raises it by the same amount. Leakage acts in the same way.
 
 .. list-table::
    :header-rows: 1
@@ -480,11 +480,11 @@ A DC current drawn from ``vref`` lowers VREF by the load current times 49.3 kΩ,
    * - 20 nA
      - 1.0 mV
    * - 100 nA
-     - 4.9 mV, about the 30-sample VREF sigma
+     - 5.0 mV, about the 30-sample VREF sigma
    * - 250 nA
-     - 12.3 mV, about 1 % of VREF
+     - 12.4 mV, about 1 % of VREF
    * - 1 µA
-     - 49 mV
+     - 50 mV
 
 A leakage that grows with temperature also bends VREF over temperature, and the temperature coefficient above holds only with no DC load. ``vref`` must therefore drive MOS gates only, and any DC load, a resistive divider for example, needs a buffer between ``vref`` and the load.
 
@@ -543,7 +543,7 @@ A filter capacitor on ``vref`` slows its final approach (next section). The tabl
 Noise filtering
 ~~~~~~~~~~~~~~~
 
-A capacitor C from ``vref`` to ``vss`` forms a low-pass filter with the output resistance, with its corner at 1/(2π × 49.3 kΩ × C). To first order every noise source of the reference reaches ``vref`` as a current into this node through M3, R2 or Q3, so the pole filters all of them. Noise on ``vg`` also couples to ``vref`` through M3's gate-drain capacitance, which this estimate leaves out. The table below is computed, not simulated. The 10 kHz density scales the 283.9 nV/√Hz of the ``noise`` row (tt) by the single pole. The settling time is that of C charged from 0 V by M3's 10.21 µA against R2 and Q3 (Q3 taken as an ideal diode) to within 1 % of 1.2236 V, about 0.26 µs a picofarad. The MIM area assumes 2 fF/µm².
+A capacitor C from ``vref`` to ``vss`` forms a low-pass filter with the output resistance, with its corner at 1/(2π × 49.8 kΩ × C). To first order every noise source of the reference reaches ``vref`` as a current into this node through M3, R2 or Q3, so the pole filters all of them. Noise on ``vg`` also couples to ``vref`` through M3's gate-drain capacitance, which this estimate leaves out. The table below is computed, not simulated. The 10 kHz density scales the 283.9 nV/√Hz of the ``noise`` row (tt) by the single pole. The settling time is that of C charged from 0 V by M3's 10.21 µA against R2 and Q3 (Q3 taken as an ideal diode) to within 1 % of 1.2236 V, about 0.26 µs a picofarad. The MIM area assumes 2 fF/µm².
 
 .. list-table::
    :header-rows: 1
@@ -554,22 +554,22 @@ A capacitor C from ``vref`` to ``vss`` forms a low-pass filter with the output r
      - 1 % settling of vref
      - MIM area
    * - 10 pF
-     - 323 kHz
+     - 320 kHz
      - 284
      - 2.6 µs
      - 5,000 µm²
    * - 100 pF
-     - 32.3 kHz
+     - 32.0 kHz
      - 271
      - 26 µs
      - 50,000 µm²
    * - 1 nF
      - 3.2 kHz
-     - 87
-     - 256 µs
+     - 86
+     - 259 µs
      - 0.5 mm²
 
-A capacitor above about 78 pF pushes the 1 % settling of ``vref`` past 20 µs, the time that the ``startup`` row allows. Only 9.8 pF more than the fixture's load was simulated.
+A capacitor above about 77 pF pushes the 1 % settling of ``vref`` past 20 µs, the time that the ``startup`` row allows. Only 9.8 pF more than the fixture's load was simulated.
 
 The filter does not reduce the 0.1 to 10 Hz flicker noise. Its corner would have to lie below 0.1 Hz, which takes 32 µF. The model's estimate of VREF's 0.1 to 10 Hz noise is MODEL-FIGURE (µV peak-to-peak and µV rms).
 

@@ -1,7 +1,9 @@
 """Datasheet curves of lanrefbias, written to doc/ by `make datasheet`."""
 
 import re
+import subprocess
 import sys
+from datetime import datetime, timezone
 from pathlib import Path
 
 import matplotlib
@@ -19,6 +21,7 @@ CORNERS = {"tt": "tt, 1.8 V", "ss": "ss, 1.62 V, R and C high", "ff": "ff, 1.98 
 CORNER_TEMPERATURES = {"tt": "27 °C", "ss": "-40 °C", "ff": "125 °C"}
 OUTPUTS = ["iout0", "iout1", "iout2", "iout3"]
 EXTRACTED = "bgr_core and ota extracted, other blocks schematic"
+COMMIT = None
 
 
 def run_file(bench, corner, name):
@@ -42,8 +45,29 @@ def figure(title, size=(6.4, 3.6)):
     return shape, axis
 
 
-def save(shape, name):
-    shape.tight_layout()
+def source_commit():
+    """The commit that the runs were made from, and whether the tree held other changes."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                 text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise MeasurementError(f"git cannot name the commit of the runs: {error}") from None
+    return commit + (" with uncommitted changes" if changes else "")
+
+
+def run_date(folder):
+    """Day of the run, from the time its folder was written."""
+    return datetime.fromtimestamp(required(folder, folder.name).stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
+
+
+def save(shape, name, runs):
+    """Write the image, stamped with the runs that made it."""
+    folders = [RUNS / run for run in runs]
+    stamp = f"make datasheet ({', '.join(runs)}), {run_date(folders[0])}, commit {COMMIT}"
+    shape.text(0.995, 0.005, stamp, ha="right", va="bottom", fontsize=6, color="0.35")
+    shape.tight_layout(rect=(0, 0.03, 1, 1))
     shape.savefig(DOC / name, dpi=90)
     plt.close(shape)
 
@@ -58,7 +82,7 @@ def vref_temperature():
     axis.set_xlabel("temperature (°C)")
     axis.set_ylabel("VREF (mV)")
     axis.legend(fontsize=7, ncol=3)
-    save(shape, "vref_temperature.png")
+    save(shape, "datasheet_vref_temperature.png", ["datasheet_tc"] + [f"datasheet_model_{corner}" for corner in CORNERS])
 
 
 def bias_temperature():
@@ -70,7 +94,7 @@ def bias_temperature():
     axis.set_xlabel("temperature (°C)")
     axis.set_ylabel("iout0 to iout3 (µA)")
     axis.legend(fontsize=7)
-    save(shape, "bias_temperature.png")
+    save(shape, "datasheet_bias_temperature.png", ["datasheet_tc"])
 
 
 def psrr():
@@ -85,7 +109,7 @@ def psrr():
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("PSRR (dB)")
     axis.legend(fontsize=7)
-    save(shape, "psrr.png")
+    save(shape, "datasheet_psrr.png", ["datasheet_psrr"])
 
 
 def noise():
@@ -100,7 +124,7 @@ def noise():
     axis.annotate(f"{at_10k:.1f} nV/√Hz at 10 kHz", (10e3, at_10k), xytext=(8, 8), textcoords="offset points", fontsize=8)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("noise density (nV/√Hz)")
-    save(shape, "noise.png")
+    save(shape, "datasheet_noise.png", ["datasheet_noise"])
 
 
 def startup():
@@ -117,7 +141,7 @@ def startup():
     current_axis.set_xlabel("time (µs)")
     for axis in (voltage_axis, current_axis):
         axis.grid(True, alpha=0.3)
-    save(shape, "startup.png")
+    save(shape, "datasheet_startup.png", ["datasheet_startup"])
 
 
 def mismatch_samples():
@@ -150,11 +174,13 @@ def vref_histogram():
     axis.set_xlabel("VREF (mV)")
     axis.set_ylabel("density (1/mV)")
     axis.legend(fontsize=7)
-    save(shape, "vref_histogram.png")
+    save(shape, "datasheet_vref_histogram.png", ["datasheet_model_tt", "datasheet_mismatch"])
 
 
 def main():
+    global COMMIT
     try:
+        COMMIT = source_commit()
         for plot in (bias_temperature, psrr, noise, startup, vref_temperature, vref_histogram):
             plot()
     except MeasurementError as error:

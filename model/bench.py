@@ -16,7 +16,7 @@ from model.blocks import TEMPERATURES, Simulator
 from model.errors import ModelError
 from model.netlist import core_devices, flatten, read_subcircuits, unit_types
 
-PASSES = 2
+PASSES = 4  # at most; tt and ff settle on the second pass
 CONVERGED = 10e-6
 LOW_BAND = (0.1, 10.0)
 
@@ -98,9 +98,9 @@ class Model:
             self.vos = self.simulator.ota_offset(self.state)["vos"]
             previous, vref = vref, self.solve()
             change = float(np.max(np.abs(vref - previous)))
-        if change > CONVERGED:
-            raise ModelError(f"VREF still moved {change * 1e6:.1f} uV on the last pass")
-        return vref
+            if change <= CONVERGED:
+                return vref
+        raise ModelError(f"VREF still moved {change * 1e6:.1f} uV on pass {PASSES}")
 
     def corner_index(self):
         return int(np.argmin(np.abs(self.temperatures - self.simulator.temperature)))

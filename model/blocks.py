@@ -143,10 +143,13 @@ class Simulator:
             "vinn inn 0 0.6",
         ])
 
+    # the servo drives inp - inn with target - out at unity gain, which bounds its correction
+    # by the output's swing; at gain 1e3 the operating point at ss and -40 C found no solution
+    SERVO = ["ediff inp inn servo 0 1", "eservo servo 0 target out 1", "vtarget target 0 0.6"]
+
     # ota offset, its output servoed to the mirror's gate voltage
     def ota_offset(self, point):
-        body = "\n".join([self.ota_bench(), "ediff inp inn servo 0 1", "eservo servo 0 target out 1e3",
-                          "vtarget target 0 0.6"])
+        body = "\n".join([self.ota_bench(), *self.SERVO])
 
         def lines(temperature):
             state = point(temperature)
@@ -180,8 +183,7 @@ class Simulator:
         # threshold steps, one device of each group of parallel fingers at a time, output
         # servoed as for the offset; a finger's step moves the offset as any of its twins' does
         groups = finger_groups(devices)
-        body = "\n".join([self.ota_bench(), "ediff inp inn servo 0 1", "eservo servo 0 target out 1e3",
-                          "vtarget target 0 0.6"])
+        body = "\n".join([self.ota_bench(), *self.SERVO])
         control = [f"option temp={self.temperature:g}", f"alter vinn dc={state['va']:.9f}",
                    f"alter vtarget dc={state['vg']:.9f}", "op", "let base = v(inp) - v(inn)",
                    "echo \"row base $&base\""]

@@ -4,6 +4,8 @@ lanrefbias is a bandgap voltage and PTAT current reference for an application pr
 
 The voltage comes from a three-PMOS bandgap core (emitter ratio 8, 10 µA a branch) whose error amplifier is a low-noise symmetrical cascode OTA with a deep weak-inversion pfet_01v8_lvt input pair. A separate amplifier-forced ΔVBE/R reference biases the OTA and drives the bias outputs through pfet_01v8_lvt mirrors. Each self-biased loop has its own start-up circuit. Every block is a SPICE subcircuit under `spice/`, built from the PDK's devices only.
 
+The datasheet, with the pin table, operating conditions, electrical characteristics, typical curves and application notes, is [doc/datasheet.rst](doc/datasheet.rst).
+
 ```
              +-------------+  pg   +-------------+
              | startup_ref |<----->|  ptat_ref   |----> iout0..iout3 (10 uA, PTAT)
@@ -31,7 +33,7 @@ The voltage comes from a three-PMOS bandgap core (emitter ratio 8, 10 µA a bran
 | `startup_core` | vdd vss isu vg va | steers the 1 µA of isu into va while a replica of an M1 finger shows the core off, then into vss |
 | `lanrefbias` | vdd vss vref iout0 iout1 iout2 iout3 | top level, wires only |
 
-Resistors of R1 and R2 are res_high_po units of W 5.73 µm (about 537 Ω), so R2/R1 is a count ratio. R2 was set at typical for the least box temperature coefficient and is never changed per corner. Because Q1 and Q3 are single units at the same current and the OTA holds va equal to vb, the drain resistors place the drains of M1 and M2 at vref's level, so all three mirror devices see the same VSD and move alike with the supply. They are narrow units (W 1.41 µm) to keep their capacitance off the loop.
+Resistors of R1 and R2 are res_high_po units of W 5.73 µm (about 537 Ω at tt and 27 °C), so R2/R1 is a count ratio. R2 was set at typical for the least box temperature coefficient and is never changed per corner. Because Q1 and Q3 are single units at the same current and the OTA holds va equal to vb, the drain resistors place the drains of M1 and M2 at vref's level, so all three mirror devices see the same VSD and move alike with the supply. They are narrow units (W 1.41 µm) to keep their capacitance off the loop.
 
 ## Results
 
@@ -71,20 +73,20 @@ Unmet items, each with its reason, are listed in `signoff/pending`, which CI pri
 
 | Image | Curves | Benches and corners |
 |---|---|---|
-| `doc/vref_temperature.png` | VREF from -40 to 125 °C, with the model's curve over each corner's | tc and model, at tt, ss and ff |
-| `doc/bias_temperature.png` | iout0 to iout3 held at 1.2 V, from -40 to 125 °C | tc, at tt, ss and ff |
-| `doc/psrr.png` | PSRR from 1 Hz to 1 MHz | psrr, at tt, ss and ff |
-| `doc/noise.png` | VREF noise density from 1 Hz to 100 kHz, .noise estimate | noise, at tt |
-| `doc/startup.png` | vdd, vref and iout0 over the 10 µs supply ramp and 20 µs after it | startup, at tt |
-| `doc/vref_histogram.png` | VREF of the model's 1,000 mismatch samples, with the 30 transistor samples over them | model and mismatch, at tt |
+| `doc/datasheet_vref_temperature.png` | VREF from -40 to 125 °C, with the model's curve over each corner's | tc and model, at tt, ss and ff |
+| `doc/datasheet_bias_temperature.png` | iout0 to iout3 held at 1.2 V, from -40 to 125 °C | tc, at tt, ss and ff |
+| `doc/datasheet_psrr.png` | PSRR from 1 Hz to 1 MHz | psrr, at tt, ss and ff |
+| `doc/datasheet_noise.png` | VREF noise density from 1 Hz to 100 kHz, .noise estimate | noise, at tt |
+| `doc/datasheet_startup.png` | vdd, vref and iout0 over the 10 µs supply ramp and 20 µs after it | startup, at tt |
+| `doc/datasheet_vref_histogram.png` | VREF of the model's 1,000 mismatch samples, with the 30 transistor samples over them | model and mismatch, at tt |
 
-The 30 transistor samples are read from the logs of the mismatch bench's runs (`spec/mismatch/tt_sample_N/run.log`), because `spec/values.csv` keeps only their sigma. The model's curves need the model bench, which is not built yet, so `make datasheet` stops at its run. `python3 doc/datasheet_plots.py` then draws the four images of the transistor benches and stops, naming the model's missing file. Until the model bench exists, `doc/vref_temperature.png` still shows the earlier curves of VREF and iout0 from the tc bench, and `doc/vref_histogram.png` does not exist.
+The 30 transistor samples are read from the logs of the mismatch bench's runs (`spec/mismatch/tt_sample_N/run.log`), because `spec/values.csv` keeps only their sigma. The model's curves need the model bench, which is not built yet, so `make datasheet` stops at its run. `python3 doc/datasheet_plots.py` then draws the four images of the transistor benches and stops, naming the model's missing file. Until the model bench exists, `doc/datasheet_vref_temperature.png` still shows the earlier curves of VREF and iout0 from the tc bench, and `doc/datasheet_vref_histogram.png` does not exist.
 
-![VREF over temperature](doc/vref_temperature.png)
+![VREF over temperature](doc/datasheet_vref_temperature.png)
 
-![Bias outputs over temperature](doc/bias_temperature.png) ![PSRR](doc/psrr.png)
+![Bias outputs over temperature](doc/datasheet_bias_temperature.png) ![PSRR](doc/datasheet_psrr.png)
 
-![VREF noise density](doc/noise.png) ![Start-up](doc/startup.png)
+![VREF noise density](doc/datasheet_noise.png) ![Start-up](doc/datasheet_startup.png)
 
 ## Layout
 
