@@ -63,6 +63,8 @@ crossings: layout
 # and from the model bench; signoff sim takes every core unless -j says
 # otherwise, and --samples 0 leaves out the start-up row's 30 mismatch runs
 datasheet: layout
+	mkdir -p build/signoff
+	git describe --always --abbrev=7 --dirty=' with uncommitted changes' > build/signoff/datasheet_commit
 	signoff sim $(CONFIG) tc --corner tt,ss,ff -j 2 --out build/signoff/datasheet_tc
 	signoff sim $(CONFIG) psrr --corner tt,ss,ff -j 2 --out build/signoff/datasheet_psrr
 	signoff sim $(CONFIG) noise --corner tt -j 2 --out build/signoff/datasheet_noise

@@ -130,6 +130,8 @@ The figures come from the runs below. Each is a run of ``signoff``, which judges
      - One ``make signoff`` on 2026-12-25 with the circuits, testbenches and layouts of commit 5986c32. ``bgr_core`` and ``ota`` are simulated from the netlists that Magic extracts from their layouts (capacitance only), and ``ptat_ref``, ``startup_ref`` and ``startup_core`` are schematics. The clean-clone CI run of the same design gave the same figures.
    * - crossing
      - ``make crossings`` on 2026-12-25, the shortest testbenches at the 40 crossings with ``bgr_core`` and ``ota`` extracted, on the layouts and circuits of the extracted run (report generated from commit b6a7423).
+   * - model
+     - ``make datasheet`` on 2026-12-25 at commit ee09703: the ``model`` bench at tt, ss and ff (``signoff sim signoff/lanrefbias.toml model``), whose block simulations and transistor sweep use ``bgr_core`` and ``ota`` extracted. The same run made the curves under Typical curves.
    * - check
      - ``signoff sim`` of the ``vref`` and ``ota_swing`` testbenches at ss on 2026-12-25 at commit fd2fba8, whose circuits, testbenches and layout geometry are those of the extracted run. It gave the extracted run's VREF (1.2208 V), bias output (6.92 µA) and OTA sink margin (34.4 mV) at ss.
 
@@ -216,13 +218,13 @@ Source names the netlist. "Extracted core" means ``bgr_core`` and ``ota`` extrac
      - schematic
      - schematic
      - met
-   * - VREF sigma, 1,000 mismatch samples, model estimate, mV
+   * - VREF sigma, 1,000 mismatch samples at the corner's temperature, model estimate, mV
      - none
-     - MODEL-FIGURE
-     - MODEL-FIGURE
+     - 3.81 (3.77 at tt)
+     - ff
      - model
-     - MODEL-FIGURE
-     - model not built
+     - model
+     - estimate
    * - Change of each bias output held at 1.2 V over 1.62 to 1.98 V, % (``bias_line``)
      - at most 3
      - 0.65
@@ -251,20 +253,20 @@ Source names the netlist. "Extracted core" means ``bgr_core`` and ``ota`` extrac
      - extracted core
      - extracted
      - met
-   * - Largest gap between the model's VREF over temperature and the transistor sweep, mV (``model_agreement``)
+   * - Largest gap between the model's VREF over temperature and the transistor sweep, -40 to 125 °C, mV (``model_agreement``)
      - at most 1.5 at every corner
-     - MODEL-FIGURE
-     - MODEL-FIGURE
+     - 0.0118 (ss 0.0090, ff 0.0097)
+     - tt
+     - model and extracted core
      - model
-     - MODEL-FIGURE
-     - pending (model not built)
-   * - VREF noise from 0.1 to 10 Hz, model estimate, µV peak-to-peak and µV rms
+     - met
+   * - VREF noise from 0.1 to 10 Hz at the corner's temperature, model estimate from .noise densities, µV peak-to-peak and µV rms
      - none
-     - MODEL-FIGURE
-     - MODEL-FIGURE
+     - 308 p-p, 46.6 rms (tt 307 p-p, 46.5 rms)
+     - ff
      - model
-     - MODEL-FIGURE
-     - model not built
+     - model
+     - estimate
    * - Bounding box of the drawn ``bgr_core``, µm² (``core_area``)
      - none (reported)
      - 27,459
@@ -422,15 +424,28 @@ Two rows are unmet and listed as pending:
 - ``noise_stretch`` reads 283.9 nV/√Hz against 200. The flicker noise of Q1, a single PNP unit at 10 µA, alone gives about 165 nV/√Hz, so the stretch figure is out of reach without a larger Q1.
 - ``ota_sink_cascode`` reads 34.4 mV (32.7 mV on the schematic) against 100 mV with the OTA output at 0.25 V at ss. The two sink devices share 0.25 V. An uncascoded long-channel sink would hold the OTA gain near 60 dB and cost about 5 dB of PSRR, so the cascode stays. In the closed loop the core gate ``vg`` sits at 0.374 V at ss (check run), above the 0.25 V of this row.
 
-The Python model of the reference's errors and noise is not built yet, so its three figures (the agreement with the transistor sweep, the 1,000-sample spread and the 0.1 to 10 Hz noise) read MODEL-FIGURE. The agreement row and the model's planted fault are listed as pending.
+The model
+~~~~~~~~~
+
+The model (``model/``, numpy and scipy) computes VREF(T) = VBE3(I3, T) + (I3/I2)·(R2/R1)·(ΔVBE(T) + Vos(T)), with the loop's balance I2·R1 = ΔVBE + Vos. Its parameters come from block simulations at the same corner, and it takes its unit counts and device sizes from the netlist that it simulates. The run named model gives, at tt:
+
+- ΔVBE = 54.888 mV, of which 53.785 mV is VT ln 8, 0.009 mV the base currents and 1.094 mV the PNPs' series resistance; the branch current is 10.214 µA.
+- An OTA offset of -14.9 µV and an I3/I2 of 1 - 240 ppm at the drains' own voltages.
+- VREF = 1.223618 V at 27 °C. Against the transistor sweep from -40 to 125 °C in 5 °C steps, the largest gap is 0.0118 mV at tt (at 100 °C), 0.0090 mV at ss and 0.0097 mV at ff; the gaps change sign from step to step with no trend over temperature. On a second run at two crossings, sf, -40 °C, 1.62 V, high and fs, 125 °C, 1.98 V, low, it was 0.0122 and 0.0103 mV (``signoff sim`` of the model bench on a copy of the crossing run's configuration, 2026-12-25, commit ee09703).
+
+Its mismatch estimate draws 1,000 samples (seed 20261225) of each device's step from the kit's mismatch coefficients: a threshold step for every MOSFET, IS and β steps for every PNP unit, and head and body steps for every resistor unit. The OTA's offset moves by its simulated sensitivity to each device's threshold, the mirror's ratios by gm/ID, and the core's equations are solved again for each sample. At tt and 27 °C the spread is 3.77 mV, of which the OTA gives 3.22 mV, the mirror 1.72 mV, the PNPs 0.69 mV and the resistors 0.71 mV (each source alone). The 30 transistor samples of the ``mismatch`` testbench give 4.59 mV. For 30 samples the 95 % interval of the sigma is 0.80 to 1.34 times the figure, 3.66 to 6.17 mV, so the two agree within the transistor run's sampling error, at its low end. The model leaves out the mismatch of ``ptat_ref`` and of the start-up circuits.
+
+Its noise estimate adds, as independent sources, the OTA's input noise, the voltage noise of each core leg at its current (Q1; R1 with Q2; R2 with Q3) and the drain current noise of M1, M2 and M3, each simulated alone with .noise and carried to ``vref`` by its small-signal gain. At tt it gives 284.4 nV/√Hz at 10 kHz against 283.9 nV/√Hz from the whole reference's .noise (the noise curve below shows both). Integrated from 0.1 to 10 Hz, it gives 46.5 µV rms, which is 307 µV peak-to-peak taken as 6.6 times the rms. These figures are .noise estimates: ngspice's flicker noise models below 1 Hz were not checked against measurements.
 
 Typical curves
 --------------
 
+Every curve comes from the run named model (``make datasheet`` on 2026-12-25 at commit ee09703), whose benches simulate ``bgr_core`` and ``ota`` extracted and the other blocks as schematics; each image names its runs at its foot.
+
 .. figure:: datasheet_vref_temperature.png
    :alt: VREF over temperature at tt, ss and ff with the model curve
 
-   VREF from -40 to 125 °C at tt, ss and ff from the ``tc`` testbench with ``bgr_core`` and ``ota`` extracted, with the model's curve as a model estimate.
+   VREF from -40 to 125 °C at tt, ss and ff from the ``tc`` testbench with ``bgr_core`` and ``ota`` extracted, with the model's curve as circles every 15 °C (model estimate).
 
 .. figure:: datasheet_psrr.png
    :alt: PSRR at vref over frequency
@@ -440,12 +455,12 @@ Typical curves
 .. figure:: datasheet_noise.png
    :alt: VREF noise density from 1 Hz to 100 kHz
 
-   VREF noise density from 1 Hz to 100 kHz, a .noise estimate with ``bgr_core`` and ``ota`` extracted and the testbench load on ``vref``.
+   VREF noise density from 1 Hz to 100 kHz at tt, a .noise estimate with ``bgr_core`` and ``ota`` extracted and the testbench load on ``vref``, with the model's estimate from the blocks' own densities dashed.
 
 .. figure:: datasheet_startup.png
    :alt: VREF and a bias output during a supply ramp
 
-   VREF and the bias outputs while the supply ramps up, from the start-up testbenches with ``bgr_core`` and ``ota`` extracted.
+   ``vdd``, VREF and ``iout0`` over a 10 µs supply ramp at tt, from the ``startup`` testbench with ``bgr_core`` and ``ota`` extracted.
 
 .. figure:: datasheet_bias_temperature.png
    :alt: Bias output current over temperature
@@ -455,7 +470,7 @@ Typical curves
 .. figure:: datasheet_vref_histogram.png
    :alt: Histogram of VREF over mismatch samples
 
-   VREF over the model's 1,000 mismatch samples, a model estimate, with the 30 transistor samples of the ``mismatch`` testbench.
+   VREF at tt and 27 °C over the model's 1,000 mismatch samples (a model estimate, sigma 3.77 mV), with the 30 transistor samples of the ``mismatch`` testbench (sigma 4.59 mV).
 
 Application notes
 -----------------
@@ -571,7 +586,7 @@ A capacitor C from ``vref`` to ``vss`` forms a low-pass filter with the output r
 
 A capacitor above about 77 pF pushes the 1 % settling of ``vref`` past 20 µs, the time that the ``startup`` row allows. Only 9.8 pF more than the fixture's load was simulated.
 
-The filter does not reduce the 0.1 to 10 Hz flicker noise. Its corner would have to lie below 0.1 Hz, which takes 32 µF. The model's estimate of VREF's 0.1 to 10 Hz noise is MODEL-FIGURE (µV peak-to-peak and µV rms).
+The filter does not reduce the 0.1 to 10 Hz flicker noise. Its corner would have to lie below 0.1 Hz, which takes 32 µF. The model's estimate of VREF's 0.1 to 10 Hz noise is 307 µV peak-to-peak and 46.5 µV rms at tt (run model); the density there falls as 1/√f, so it is flicker noise.
 
 Layout
 ------

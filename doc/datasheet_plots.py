@@ -1,7 +1,6 @@
 """Datasheet curves of lanrefbias, written to doc/ by `make datasheet`."""
 
 import re
-import subprocess
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
@@ -46,20 +45,18 @@ def figure(title, size=(6.4, 3.6)):
 
 
 def source_commit():
-    """The commit that the runs were made from, and whether the tree held other changes."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                                check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                                 text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise MeasurementError(f"git cannot name the commit of the runs: {error}") from None
-    return commit + (" with uncommitted changes" if changes else "")
+    """The commit that make datasheet ran the benches at, as it wrote it before the first run."""
+    text = required(RUNS / "datasheet_commit", "make datasheet").read_text().strip()
+    if not re.fullmatch(r"[0-9a-f]{7,40}( with uncommitted changes)?", text):
+        raise MeasurementError(f"{RUNS / 'datasheet_commit'}: no commit in {text!r}")
+    return text
 
 
 def run_date(folder):
     """Day of the run, from the time its folder was written."""
-    return datetime.fromtimestamp(required(folder, folder.name).stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder} is missing; make datasheet writes it")
+    return datetime.fromtimestamp(folder.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
 
 
 def save(shape, name, runs):
@@ -73,12 +70,14 @@ def save(shape, name, runs):
 
 
 def vref_temperature():
-    shape, axis = figure(f"VREF over temperature\nsolid: {EXTRACTED}; dashed: model")
+    shape, axis = figure(f"VREF over temperature\nlines: {EXTRACTED}; circles: model")
     for corner, label in CORNERS.items():
         sweep = read_sweep(run_file("tc", corner, "tc.txt"), ["temp-sweep", "vref"])
         model = read_sweep(model_file(corner, "model_curve.txt"), ["temp", "vref_model"])
         line, = axis.plot(sweep["temp-sweep"], sweep["vref"] * 1e3, label=label)
-        axis.plot(model["temp"], model["vref_model"] * 1e3, "--", color=line.get_color(), label=f"{corner}, model")
+        # markers, every 15 C: the model's curve lies within a few µV of the sweep and would hide under it
+        axis.plot(model["temp"][::3], model["vref_model"][::3] * 1e3, "o", markerfacecolor="none",
+                  color=line.get_color(), label=f"{corner}, model")
     axis.set_xlabel("temperature (°C)")
     axis.set_ylabel("VREF (mV)")
     axis.legend(fontsize=7, ncol=3)
@@ -118,13 +117,18 @@ def noise():
         raise MeasurementError("noise.raw has no onoise_spectrum")
     density = plot["onoise_spectrum"] * 1e9
     at_10k = value_at(plot["frequency"], density, 10e3)
-    shape, axis = figure(f"VREF noise density at tt, .noise estimate\n{EXTRACTED}")
-    axis.loglog(plot["frequency"], density)
+    model = read_sweep(model_file("tt", "model_noise.txt"), ["frequency", "density"])
+    shape, axis = figure(f"VREF noise density at tt, .noise estimates\nsolid: {EXTRACTED}\n"
+                         "dashed: model, from the blocks' own densities", size=(6.4, 3.9))
+    axis.loglog(plot["frequency"], density, label="whole reference")
+    shown = model["frequency"] >= plot["frequency"][0]
+    axis.loglog(model["frequency"][shown], model["density"][shown] * 1e9, "--", label="model")
+    axis.legend(fontsize=7)
     axis.plot([10e3], [at_10k], "o", color="C3")
     axis.annotate(f"{at_10k:.1f} nV/√Hz at 10 kHz", (10e3, at_10k), xytext=(8, 8), textcoords="offset points", fontsize=8)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("noise density (nV/√Hz)")
-    save(shape, "datasheet_noise.png", ["datasheet_noise"])
+    save(shape, "datasheet_noise.png", ["datasheet_noise", "datasheet_model_tt"])
 
 
 def startup():

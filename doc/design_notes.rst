@@ -177,3 +177,33 @@ Resistor unit shorted in the drawing
 ------------------------------------
 
 The planted layout fault (tests/faults/r1_unit_shorted.patch) shorts one of R1's ten units with met1. LVS catches it: after merging the series units it finds R1 with L 73.8 µm in the layout against 82 µm in the schematic. Had LVS missed it, R2/R1 would rise by 11 %. The same slip in the schematic gives VREF 1.2808 V at tt (vref_typ missed by 21 mV) and a box coefficient of 148 to 160 ppm/°C at tt, ss and ff (tc missed at every corner), from the vref and tc benches on the schematic. The bias outputs do not move, because ptat_ref has its own resistor.
+
+Threshold steps that stayed in the OTA
+--------------------------------------
+
+The model's sensitivity deck stepped each OTA device's threshold, ran an operating point and put the threshold back from a vector saved before the step. ngspice keeps a vector in the plot that was current when it was made, and each ``op`` makes a new plot, so the restore found no such vector ("&old: no such variable", later "&dvt_base") and every step stayed in for the devices after it. The threshold now goes through shell variables (``set``), and a last operating point must give back the offset of the first within 0.1 µV, or the bench fails (model bench, tt).
+
+Sensitivity run over every finger
+---------------------------------
+
+Stepping each of the OTA's 431 extracted devices alone took about 6 minutes at tt in an earlier session's model bench, the longest part of the bench. Fingers of one transistor (same model, nets and size) are now one group, stepped through one finger, whose sensitivity stands for each finger of the group; each finger still draws its own threshold in the mismatch samples. The OTA has 120 groups, and the sensitivity deck took 51 s at tt in the make datasheet run of 2026-12-25 (times of its files), the whole model bench 2 minutes.
+
+OTA servo without an operating point at ss
+------------------------------------------
+
+The model's OTA offset deck held the output at the mirror's gate voltage with a servo of gain 1e3. At ss and -40 °C gmin and source stepping failed and ngspice's transient operating point ran past the bench's 10 minutes (model bench, ss). The servo now has unity gain, as in the ota_ac bench, which bounds its correction by the output's swing; the output then sits one offset (some 15 µV) below its target, which moves the offset by the offset over the OTA's gain, a few nV. With it, the deck's 34 temperatures ran in under a minute at ss when run alone.
+
+Model not settled in two passes at ss
+-------------------------------------
+
+The model solves the core, simulates the mirror and the OTA at that operating point and solves again. Two passes left VREF moving by 12.0 µV at ss, over the 10 µV the model accepts (model bench, ss). The model now makes up to four passes and stops at the first that moves VREF by 10 µV or less; tt and ff settle on the second.
+
+PNP current at the end of its table
+-----------------------------------
+
+The loop's balance is sought between the ends of the PNP tables, and M2's current at the top end, m21 × (40 µA / m21), came out a rounding step over 40 µA and was refused as out of the table (model bench, tt). The range check now allows a part in 1e9 beyond either end.
+
+R1 written with nine units
+--------------------------
+
+The planted model fault (tests/faults/r1_nine_units.patch) writes R1 with nine units in the schematic and shorts the tenth in the drawing, so LVS still matches (``signoff run signoff/bgr_core.toml --only lvs`` on a patched copy passed). R1 is 10 % low, so the core current rises from 10.21 to 11.36 µA and the model's VREF moves from 1.2236 to 1.2807 V at tt (+57.1 mV), with the model still within 0.0114 mV of the transistor sweep; the vref bench reads 1.2808 V, which misses vref_typ (at most 1.26 V). The model's noise estimate at 10 kHz rises from 284.4 to 302.3 nV/√Hz. These are the model and vref benches at tt on a patched copy at commit a4f8320 with the later servo change; the bias outputs do not move (9.89 µA), because ptat_ref has its own resistor.

@@ -28,19 +28,22 @@ def read_sweep(path, columns):
     missing = [name for name in columns if name not in header]
     if missing:
         raise MeasurementError(f"{path}: no column {', '.join(missing)}")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path}:{number}: not finite")
-        rows.append(values)
-    table = np.array(rows)
+    table = np.array([finite_row(fields, len(header), f"{path}:{number}")
+                      for number, fields in enumerate(lines[1:], start=2)])
     return {name: table[:, header.index(name)] for name in columns}
+
+
+def finite_row(fields, width, where):
+    """The fields of one row as finite numbers, width of them."""
+    if len(fields) != width:
+        raise MeasurementError(f"{where}: {len(fields)} fields, {width} expected")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise MeasurementError(f"{where}: not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError(f"{where}: not finite")
+    return values
 
 
 def worst(values, sense):

@@ -6,13 +6,12 @@ $SIGNOFF_NETLIST. Decks print the lines that matter as "row" lines, and
 every reader checks that each expected row came back whole.
 """
 
-import math
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from measurement import MeasurementError, read_sweep
+from measurement import MeasurementError, finite_row, read_sweep
 from model.errors import ModelError
 from model.netlist import KIT
 
@@ -64,18 +63,10 @@ class Simulator:
     def read_rows(self, name, rows, count, width):
         if len(rows) != count:
             raise ModelError(f"{name}: {len(rows)} rows came back, {count} expected")
-        values = []
-        for fields in rows:
-            if len(fields) != width:
-                raise ModelError(f"{name}: a row has {len(fields)} fields, {width} expected")
-            try:
-                numbers = [float(field) for field in fields]
-            except ValueError:
-                raise ModelError(f"{name}: row {' '.join(fields)} is not numbers") from None
-            if not all(math.isfinite(number) for number in numbers):
-                raise ModelError(f"{name}: row {' '.join(fields)} is not finite")
-            values.append(numbers)
-        return np.array(values)
+        try:
+            return np.array([finite_row(fields, width, f"{name}: row {' '.join(fields)}") for fields in rows])
+        except MeasurementError as error:
+            raise ModelError(str(error)) from None
 
     def temperature_loop(self, lines):
         """Control lines run once at every temperature of the sweep."""

@@ -65,11 +65,19 @@ The drawn blocks' own configurations (`signoff/bgr_core.toml` and `signoff/ota.t
 
 `make crossings` ran the shortest benches at 40 crossings of process (tt, ss, ff, sf and fs), temperature, supply and passives on 2026-12-25, with `bgr_core` and `ota` extracted, on the layouts and circuits of the extracted columns; every row was met at every crossing (least phase margin 48.4° at ff, 125 °C, 1.98 V, passives high; least PSRR 51.1 dB at sf, -40 °C, 1.62 V, passives low; least PSRR at 125 °C and 1.62 V 56.8 dB; least OTA pair VSD when hot 178 mV at fs; box coefficient 18.8 to 26.4 ppm/°C). The previous crossing run, on the schematic with estimated wire loads, gave a least phase margin of 49.8°. The report is `doc/crossings.rst`.
 
-Unmet items, each with its reason, are listed in `signoff/pending`, which CI prints. In short, the model (model_agreement) is not built yet, the noise stretch of 200 nV/√Hz is not met, and the OTA's cascoded sink keeps 34.4 mV instead of 100 mV at 0.25 V output at ss.
+## Model
+
+`model/` is a numpy and scipy model of the reference, VREF(T) = VBE3(I3, T) + (I3/I2)·(R2/R1)·(ΔVBE(T) + Vos(T)) with I2·R1 = ΔVBE + Vos. R1 carries M2's current I2, so the ratio is I3/I2, which is I3/I1 times the mirror's I2/I1. Its parameters come from block simulations at the corner that signoff sets: VBE and base current of the PNP groups over a grid of emitter currents (so the base-current and series-resistance terms are in them), the res_high_po units at their length and twice it (head and body, with the body's temperature coefficient), M1 to M3 at the drain voltages of the model's own operating point, and the OTA's offset, input noise and the offset's sensitivity to each device's threshold from the OTA alone. The model reads its unit counts and sizes from the netlist that the bench simulates, so a slip in the circuit moves the model too. The `model` bench (`python3 -m model.bench`) runs those simulations and the whole reference's temperature sweep at each corner and prints `vref_err_mv`, the largest gap between the model's curve and the sweep from -40 to 125 °C (row model_agreement, at most 1.5 mV at every corner). It then prints, as model estimates, VREF's spread over 1,000 mismatch samples (from the kit's mismatch coefficients and the block sensitivities, with the share of each source) and the 0.1 to 10 Hz noise in µV peak-to-peak and rms, integrated from the blocks' .noise densities. `tests/test_model.py` tests each equation on a case with a known answer and makes missing or garbled block results fail.
+
+One run of `make datasheet` on 2026-12-25 at commit ee09703 ran the model bench at tt, ss and ff with `bgr_core` and `ota` extracted. The model's VREF lies within 0.0118, 0.0090 and 0.0097 mV of the transistor sweep at tt, ss and ff (model_agreement, at most 1.5 mV). At tt it finds ΔVBE of 54.888 mV, of which 1.094 mV is the PNPs' series resistance and 0.009 mV their base currents, an OTA offset of -14.9 µV, and I3/I2 240 ppm under 1. Its estimates at tt, 27 °C: a VREF sigma of 3.77 mV over 1,000 mismatch samples (OTA 3.22, mirror 1.72, PNPs 0.69, resistors 0.71 mV alone), against 4.59 mV from the 30 transistor samples, whose 95 % interval is 3.66 to 6.17 mV; 284.4 nV/√Hz at 10 kHz against the noise bench's 283.9; and 46.5 µV rms, 307 µV peak-to-peak from 0.1 to 10 Hz. The same bench on a copy of the crossing run's configuration gave 0.0122 mV at sf, -40 °C, 1.62 V, passives high and 0.0103 mV at fs, 125 °C, 1.98 V, passives low; the other 38 crossings were not run with the model.
+
+A planted circuit fault (`tests/faults/r1_nine_units.patch`) writes R1 with nine units in the schematic and shorts the tenth in the drawing, so LVS still matches. The typical VREF row must fail: the vref bench gives 1.2808 V at tt against at most 1.26 V, and the model's VREF moves with it from 1.2236 to 1.2807 V (design notes, "R1 written with nine units").
+
+Unmet items, each with its reason, are listed in `signoff/pending`, which CI prints. In short, the noise stretch of 200 nV/√Hz is not met, and the OTA's cascoded sink keeps 34.4 mV instead of 100 mV at 0.25 V output at ss.
 
 ## Datasheet curves
 
-`make datasheet` runs the benches below with `signoff sim`, each into its own folder `build/signoff/datasheet_BENCH` (the model bench into `build/signoff/datasheet_model_CORNER`), and `doc/datasheet_plots.py` draws the curves from what they wrote. Every transistor curve is simulated with `bgr_core` and `ota` extracted and the other blocks as schematics. The benches take about 4.5 minutes on two cores.
+`make datasheet` runs the benches below with `signoff sim`, each into its own folder `build/signoff/datasheet_BENCH` (the model bench into `build/signoff/datasheet_model_CORNER`), and `doc/datasheet_plots.py` draws the curves from what they wrote. Every transistor curve is simulated with `bgr_core` and `ota` extracted and the other blocks as schematics. The benches took 11 minutes on two cores in the run of 2026-12-25, the model bench about 2 to 3 minutes a corner of it.
 
 | Image | Curves | Benches and corners |
 |---|---|---|
@@ -80,7 +88,7 @@ Unmet items, each with its reason, are listed in `signoff/pending`, which CI pri
 | `doc/datasheet_startup.png` | vdd, vref and iout0 over the 10 µs supply ramp and 20 µs after it | startup, at tt |
 | `doc/datasheet_vref_histogram.png` | VREF of the model's 1,000 mismatch samples, with the 30 transistor samples over them | model and mismatch, at tt |
 
-The 30 transistor samples are read from the logs of the mismatch bench's runs (`spec/mismatch/tt_sample_N/run.log`), because `spec/values.csv` keeps only their sigma. The model's curves need the model bench, which is not built yet, so `make datasheet` stops at its run. `python3 doc/datasheet_plots.py` then draws the four images of the transistor benches and stops, naming the model's missing file. Until the model bench exists, `doc/datasheet_vref_temperature.png` still shows the earlier curves of VREF and iout0 from the tc bench, and `doc/datasheet_vref_histogram.png` does not exist.
+The 30 transistor samples are read from the logs of the mismatch bench's runs (`spec/mismatch/tt_sample_N/run.log`), because `spec/values.csv` keeps only their sigma. Each image names, at its foot, the runs it was drawn from, their day and the commit they ran at. `doc/datasheet_plots.py` fails, naming the file, when a run's output is missing.
 
 ![VREF over temperature](doc/datasheet_vref_temperature.png)
 
@@ -111,11 +119,11 @@ Run the reference at typical and print the table of its rows:
 
     make typical
 
-Run the tests (the measurement tests, then the whole sign-off):
+Run the tests (the measurement and model tests, then the whole sign-off):
 
     make test
 
-Both targets first run `make deps`, which installs the pinned Python packages of `requirements.txt` (numpy, matplotlib, pytest, klayout, pillow), and `make layout`, which draws the two blocks. `make test` then runs `signoff run` on each configuration: `signoff/lanrefbias.toml` (the whole reference), `signoff/bgr_core.toml` and `signoff/ota.toml` (the drawn blocks). `make typical` fails, naming the reason, when a bench leaves no table or a row reads "not measured". `.ci/run` runs the same `make deps`, prints `signoff/pending` and runs `make test`.
+Both targets first run `make deps`, which installs the pinned Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, klayout, pillow), and `make layout`, which draws the two blocks. `make test` then runs `signoff run` on each configuration: `signoff/lanrefbias.toml` (the whole reference), `signoff/bgr_core.toml` and `signoff/ota.toml` (the drawn blocks). `make typical` fails, naming the reason, when a bench leaves no table or a row reads "not measured". `.ci/run` runs the same `make deps`, prints `signoff/pending` and runs `make test`.
 
 Run the shortest benches at the 40 crossings of process (tt, ss, ff, sf, fs), temperature (-40 and 125 °C), supply (1.62 and 1.98 V) and passives (high and low), eight at a time, and write `doc/crossings.rst` (about 45 minutes on 8 cores with the drawn blocks extracted, outside CI):
 
@@ -131,7 +139,8 @@ It exits with an error when a crossing fails to run or a row is missed that `sig
 | `benches/` | ngspice decks, with `fixture.sp` holding the supply feed and the loads that every whole-reference bench shares |
 | `measurement/` | box-method coefficient, worst picks, sweep and rawfile readers, run after the decks by `python3 -m measurement.post` |
 | `signoff/` | the sign-off configurations of the whole reference and of the two drawn blocks, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurement code and the model, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `layout/` | the drawing of `bgr_core` and `ota` (`make layout`) and the images of it (`make layout-plots`) |
 | `scripts/` | the crossing run (`make crossings`) |
-| `doc/` | design notes, the design review, the crossing report and the datasheet curves |
+| `model/` | the model of VREF(T), its mismatch spread and its noise, and its bench (`python3 -m model.bench`) |
+| `doc/` | the datasheet and its curves (`make datasheet`), design notes, the design review and the crossing report |
