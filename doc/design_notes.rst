@@ -213,6 +213,6 @@ Rows left out of reach
 
 Two rows stay in the pending list with their best figures.
 
-ota_sink_cascode asks 100 mV of VDS - VDSsat of each of the OTA's two sink devices with the output at 0.25 V at ss. The drawn OTA gives 110 mV on the load and 34.4 mV on the cascode (ota_swing bench, ss), so their VDSsat add to 106 mV. A one-off ngspice deck (an nfet_01v8_lvt diode at 10 µA driving a copy of itself at VDS 0.3 V, ss models, -40 °C) read VDSsat 40.8 mV at W 100 L 2 and 31.6 mV at W 500 L 2, deep in weak inversion, so two stacked devices leave at most (250 - 63)/2 = 94 mV each at any split of the 0.25 V. Three sinks were tried: an uncascoded long sink, which meets the margin but held the OTA gain near 60 dB and cost about 5 dB of PSRR (above); a low-voltage cascode with a weak-inversion cascode device, 42 mV; and the final cascode, 32.7 mV on the schematic and 34.4 mV drawn. The cascode stays, because in the closed loop the core gate sits at 0.374 V at ss, above the 0.25 V of this row.
+ota_sink_cascode asks 100 mV of VDS - VDSsat of each of the OTA's two sink devices with the output at 0.25 V at ss. The drawn OTA gives 110 mV on the load and 34.4 mV on the cascode (ota_swing bench, ss), so their VDSsat add to 106 mV. A one-off ngspice deck (an nfet_01v8_lvt diode at 10 µA driving a copy of itself at VDS 0.3 V, ss models, -40 °C) read VDSsat 40.8 mV at W 100 L 2 and 31.6 mV at W 500 L 2, deep in weak inversion, so two stacked devices leave at most (250 - 63)/2 = 94 mV each at any split of the 0.25 V. Three sinks were tried: an uncascoded long sink, which held the OTA gain near 60 dB and would have cost about 5 dB of PSRR (above); a low-voltage cascode with a weak-inversion cascode device, 42 mV; and the final cascode, 32.7 mV on the schematic and 34.4 mV drawn. The cascode stays, because in the closed loop the core gate sits at 0.374 V at ss, above the 0.25 V of this row.
 
 noise_stretch asks 200 nV/√Hz at 10 kHz. The model's legs at tt (make datasheet run) give 164 nV/√Hz from Q1 and 152 nV/√Hz from R1 with Q2 at the output, 224 nV/√Hz together before the OTA (105) and the mirror, so the stretch figure needs larger PNP legs or more current, and the supply current row (143.1 of 160 µA) leaves no room for a higher branch current. The three changes so far gave 315 (first integration), 293 (mirror L 5 to 10 and OTA tail 40 to 50 µA) and 283.9 nV/√Hz (bleed gate from a tail copy), all in the noise bench at tt.
