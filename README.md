@@ -69,7 +69,7 @@ The drawn blocks' own configurations (`signoff/bgr_core.toml` and `signoff/ota.t
 
 `model/` is a numpy and scipy model of the reference, VREF(T) = VBE3(I3, T) + (I3/I2)·(R2/R1)·(ΔVBE(T) + Vos(T)) with I2·R1 = ΔVBE + Vos. R1 carries M2's current I2, so the ratio is I3/I2, which is I3/I1 times the mirror's I2/I1. Its parameters come from block simulations at the corner that signoff sets: VBE and base current of the PNP groups over a grid of emitter currents (so the base-current and series-resistance terms are in them), the res_high_po units at their length and twice it (head and body, with the body's temperature coefficient), M1 to M3 at the drain voltages of the model's own operating point, and the OTA's offset, input noise and the offset's sensitivity to each device's threshold from the OTA alone. The model reads its unit counts and sizes from the netlist that the bench simulates, so a slip in the circuit moves the model too. The `model` bench (`python3 -m model.bench`) runs those simulations and the whole reference's temperature sweep at each corner and prints `vref_err_mv`, the largest gap between the model's curve and the sweep from -40 to 125 °C (row model_agreement, at most 1.5 mV at every corner). It then prints, as model estimates, VREF's spread over 1,000 mismatch samples (from the kit's mismatch coefficients and the block sensitivities, with the share of each source) and the 0.1 to 10 Hz noise in µV peak-to-peak and rms, integrated from the blocks' .noise densities. `tests/test_model.py` tests each equation on a case with a known answer and makes missing or garbled block results fail.
 
-One run of `make datasheet` on 2026-12-25 at commit ee09703 ran the model bench at tt, ss and ff with `bgr_core` and `ota` extracted. The model's VREF lies within 0.0118, 0.0090 and 0.0097 mV of the transistor sweep at tt, ss and ff (model_agreement, at most 1.5 mV). At tt it finds ΔVBE of 54.888 mV, of which 1.094 mV is the PNPs' series resistance and 0.009 mV their base currents, an OTA offset of -14.9 µV, and I3/I2 240 ppm under 1. Its estimates at tt, 27 °C: a VREF sigma of 3.77 mV over 1,000 mismatch samples (OTA 3.22, mirror 1.72, PNPs 0.69, resistors 0.71 mV alone), against 4.59 mV from the 30 transistor samples, whose 95 % interval is 3.66 to 6.17 mV; 284.4 nV/√Hz at 10 kHz against the noise bench's 283.9; and 46.5 µV rms, 307 µV peak-to-peak from 0.1 to 10 Hz. The same bench on a copy of the crossing run's configuration gave 0.0122 mV at sf, -40 °C, 1.62 V, passives high and 0.0103 mV at fs, 125 °C, 1.98 V, passives low; the other 38 crossings were not run with the model.
+One run of `make datasheet` on 2026-12-25 at commit ee09703 ran the model bench at tt, ss and ff with `bgr_core` and `ota` extracted. The model's VREF lies within 0.0118, 0.0090 and 0.0097 mV of the transistor sweep at tt, ss and ff (model_agreement, at most 1.5 mV); the clean-clone CI run of commit 727691a gave the same three figures. At tt it finds ΔVBE of 54.888 mV, of which 1.094 mV is the PNPs' series resistance and 0.009 mV their base currents, an OTA offset of -14.9 µV, and I3/I2 240 ppm under 1. Its estimates at tt, 27 °C: a VREF sigma of 3.77 mV over 1,000 mismatch samples (OTA 3.22, mirror 1.72, PNPs 0.69, resistors 0.71 mV alone), against 4.59 mV from the 30 transistor samples, whose 95 % interval is 3.66 to 6.17 mV; 284.4 nV/√Hz at 10 kHz against the noise bench's 283.9; and 46.5 µV rms, 307 µV peak-to-peak from 0.1 to 10 Hz. The same bench on a copy of the crossing run's configuration gave 0.0122 mV at sf, -40 °C, 1.62 V, passives high and 0.0103 mV at fs, 125 °C, 1.98 V, passives low; the other 38 crossings were not run with the model.
 
 A planted circuit fault (`tests/faults/r1_nine_units.patch`) writes R1 with nine units in the schematic and shorts the tenth in the drawing, so LVS still matches. The typical VREF row must fail: the vref bench gives 1.2808 V at tt against at most 1.26 V, and the model's VREF moves with it from 1.2236 to 1.2807 V (design notes, "R1 written with nine units").
 
