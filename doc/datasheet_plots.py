@@ -61,8 +61,7 @@ def run_date(folder):
 
 def save(shape, name, runs):
     """Write the image, stamped with the runs that made it."""
-    folders = [RUNS / run for run in runs]
-    stamp = f"make datasheet ({', '.join(runs)}), {run_date(folders[0])}, commit {COMMIT}"
+    stamp = f"make datasheet ({', '.join(runs)}), {run_date(RUNS / runs[0])}, commit {COMMIT}"
     shape.text(0.995, 0.005, stamp, ha="right", va="bottom", fontsize=6, color="0.35")
     shape.tight_layout(rect=(0, 0.03, 1, 1))
     shape.savefig(DOC / name, dpi=90)

@@ -60,7 +60,7 @@ class Model:
                     units[model, length] = equations.resistor_parts(table["unit"], table["double"])
                 ends = ends + count * units[model, length][0]
                 body = body + count * units[model, length][1]
-            self.resistors[name] = {"total": ends + body, "ends": ends, "body": body}
+            self.resistors[name] = ends + body
         self.unit_parts = units
 
         count = len(self.temperatures)
@@ -75,17 +75,21 @@ class Model:
         for index, temperature in enumerate(self.temperatures):
             point = equations.operating_point(
                 self.pnps["q1"][index], self.pnps["q2"][index], self.pnps["q3"][index],
-                self.resistors["r1"]["total"][index], self.resistors["r2"]["total"][index],
+                self.resistors["r1"][index], self.resistors["r2"][index],
                 self.vos[index], self.m21[index], self.m31[index])
-            point["d1"] = point["va"] + point["i1"] * self.resistors["rd1"]["total"][index]
-            point["d2"] = point["vb"] + point["i2"] * self.resistors["rd2"]["total"][index]
+            point["d1"] = point["va"] + point["i1"] * self.resistors["rd1"][index]
+            point["d2"] = point["vb"] + point["i2"] * self.resistors["rd2"][index]
             if self.mirror is not None:
                 point["vg"] = self.mirror["vg"][index]
             self.points.append(point)
         return np.array([point["vref"] for point in self.points])
 
+    def index(self, temperature):
+        """Position of the model's temperature nearest to temperature."""
+        return int(np.argmin(np.abs(self.temperatures - temperature)))
+
     def state(self, temperature):
-        return self.points[int(np.argmin(np.abs(self.temperatures - temperature)))]
+        return self.points[self.index(temperature)]
 
     def iterate(self):
         """Mirror and OTA at the model's own operating point, until VREF stops moving."""
@@ -103,7 +107,7 @@ class Model:
         raise ModelError(f"VREF still moved {change * 1e6:.1f} uV on pass {PASSES}")
 
     def corner_index(self):
-        return int(np.argmin(np.abs(self.temperatures - self.simulator.temperature)))
+        return self.index(self.simulator.temperature)
 
 
 def estimates(model, ota_devices):
@@ -140,8 +144,8 @@ def estimates(model, ota_devices):
         if spectrum.shape[0] != frequency.size or not np.allclose(spectrum[:, 0], frequency):
             raise ModelError(f"core_noise: {name} has other frequencies than the OTA")
         densities[name] = spectrum[:, 1]
-    r1 = model.resistors["r1"]["total"][index]
-    r2 = model.resistors["r2"]["total"][index]
+    r1 = model.resistors["r1"][index]
+    r2 = model.resistors["r2"][index]
     gains = equations.noise_gains(r1, r2, pnps["q1"].resistance(point["i1"]), pnps["q2"].resistance(point["i2"]),
                                   pnps["q3"].resistance(point["i3"]))
     density = equations.vref_noise_density(densities, gains)
@@ -161,7 +165,7 @@ def main():
     model = Model(simulator, core)
     vref = model.iterate()
     sweep = simulator.reference_sweep()
-    on_grid = np.array([int(np.argmin(np.abs(model.temperatures - temperature))) for temperature in TEMPERATURES])
+    on_grid = np.array([model.index(temperature) for temperature in TEMPERATURES])
     if not np.allclose(model.temperatures[on_grid], TEMPERATURES):
         raise ModelError("the model misses a temperature of the sweep")
     gap = equations.largest_gap(vref[on_grid], sweep["vref"])

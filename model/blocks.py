@@ -120,7 +120,7 @@ class Simulator:
 
         rows = self.run("mirror", "\n".join(body), self.temperature_loop(lines))
         table = self.read_rows("mirror", rows, len(self.temperatures), 6)
-        return {"i1": table[:, 1], "m21": table[:, 2] / table[:, 1], "m31": table[:, 3] / table[:, 1],
+        return {"m21": table[:, 2] / table[:, 1], "m31": table[:, 3] / table[:, 1],
                 "vg": table[:, 4], "gm_id": table[:, 5] / table[:, 1]}
 
     def ota_bench(self):
@@ -199,11 +199,15 @@ class Simulator:
             sensitivity[members] = (offset - float(base[0][1])) / SENSITIVITY_STEP
         return {"frequency": spectrum[:, 0], "density": spectrum[:, 1], "sensitivity": sensitivity}
 
-    def spectrum(self, name, column):
+    def sweep(self, name, columns):
+        """The named columns of a wrdata file that a deck wrote in the run folder."""
         try:
-            sweep = read_sweep(self.folder / name, ["frequency", column])
+            return read_sweep(self.folder / name, columns)
         except MeasurementError as error:
             raise ModelError(str(error)) from None
+
+    def spectrum(self, name, column):
+        sweep = self.sweep(name, ["frequency", column])
         return np.column_stack([sweep["frequency"], sweep[column]])
 
     # voltage noise of each leg at its current, and the mirror's drain current noise
@@ -244,18 +248,12 @@ class Simulator:
         control = "\n".join([
             f"dc temp {TEMPERATURES[0]:g} {TEMPERATURES[-1]:g} 5",
             "set wr_singlescale", "set wr_vecnames",
-            "wrdata reference.txt v(vref) v(xdut.va) v(xdut.vb) v(xdut.vg)"])
+            "wrdata reference.txt v(vref)"])
         self.run("reference", body, control)
-        try:
-            sweep = read_sweep(self.folder / "reference.txt",
-                               ["temp-sweep", "v(vref)", "v(xdut.va)", "v(xdut.vb)", "v(xdut.vg)"])
-        except MeasurementError as error:
-            raise ModelError(f"reference: {error}") from None
+        sweep = self.sweep("reference.txt", ["temp-sweep", "v(vref)"])
         if sweep["temp-sweep"].shape != TEMPERATURES.shape or not np.allclose(sweep["temp-sweep"], TEMPERATURES):
             raise ModelError("reference: the sweep's temperatures are not the model's")
-        table = np.column_stack([sweep[name] for name in
-                                 ["temp-sweep", "v(vref)", "v(xdut.va)", "v(xdut.vb)", "v(xdut.vg)"]])
-        return {"vref": table[:, 1], "va": table[:, 2], "vb": table[:, 3], "vg": table[:, 4]}
+        return {"vref": sweep["v(vref)"]}
 
 
 def finger_groups(devices):
