@@ -2,11 +2,23 @@ CONFIG := signoff/lanrefbias.toml
 CONFIGS := $(CONFIG) signoff/bgr_core.toml signoff/ota.toml
 BENCHES := vref tc psrr noise mismatch bias startup idd loop model
 
+# every target and every bench script that signoff starts runs the python3 of this
+# virtual environment, because a distribution's own python3 refuses pip (PEP 668)
+VENV := build/venv
+BASE_PYTHON := $(shell command -v python3)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 .PHONY: deps layout layout-plots test pytest signoff typical crossings datasheet clean
 
 # pinned python packages of the measurement code and the plots
-deps:
-	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	@test -n "$(BASE_PYTHON)" || { echo "no python3 on PATH" >&2; exit 1; }
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # drawn bandgap core and ota, build/gds/*.gds
 layout: deps

@@ -2,7 +2,7 @@ lanrefbias bias outputs over supply
 .include fixture.sp
 vsupply supply 0 {vdd}
 vhref href 0 1.2
-xdut vdd 0 vref iout0 iout1 iout2 iout3 lanrefbias
+xdut vdd 0 en vref iout0 iout1 iout2 iout3 lanrefbias
 
 .control
 dc vsupply 1.62 1.98 0.02

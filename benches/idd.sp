@@ -1,7 +1,7 @@
 lanrefbias supply current after start-up
 .include fixture.sp
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
-xdut vdd 0 vref iout0 iout1 iout2 iout3 lanrefbias
+xdut vdd 0 en vref iout0 iout1 iout2 iout3 lanrefbias
 ehref href 0 vdd 0 {1.2/vdd}
 
 * taken from a transient, since an operating point can settle a self-biased loop anywhere

@@ -2,7 +2,7 @@ lanrefbias supply rejection at vref
 .include fixture.sp
 vsupply supply 0 dc {vdd} ac 1
 vhref href 0 1.2
-xdut vdd 0 vref iout0 iout1 iout2 iout3 lanrefbias
+xdut vdd 0 en vref iout0 iout1 iout2 iout3 lanrefbias
 
 .control
 ac dec 10 1 1meg

@@ -4,8 +4,8 @@ ptat_ref with its start-up circuit alone, currents and headroom
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
-xdut vdd 0 pg na iota isu iout0 iout1 iout2 iout3 ptat_ref
-xstart vdd 0 pg startup_ref
+xdut vdd 0 vdd pg na iota isu iout0 iout1 iout2 iout3 ptat_ref
+xstart vdd 0 vdd pg startup_ref
 
 * consumers: the outputs held at 1.2 V, the OTA's bias diode, the core start-up's sink
 vhold0 iout0 0 1.2

@@ -1,7 +1,7 @@
 lanrefbias start-up from a 10 us supply ramp
 .include fixture.sp
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
-xdut vdd 0 vref iout0 iout1 iout2 iout3 lanrefbias
+xdut vdd 0 en vref iout0 iout1 iout2 iout3 lanrefbias
 
 * the holds follow the supply, so that no output is back-driven while vdd is low
 ehref href 0 vdd 0 {1.2/vdd}

@@ -2,7 +2,7 @@ lanrefbias recovery from a supply dip
 .include fixture.sp
 .param extra_load=0 dip=0
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd} 80u {vdd} 81u {dip} 181u {dip} 191u {vdd})
-xdut vdd 0 vref iout0 iout1 iout2 iout3 lanrefbias
+xdut vdd 0 en vref iout0 iout1 iout2 iout3 lanrefbias
 ehref href 0 vdd 0 {1.2/vdd}
 
 * a second consumer capacitor of 10 pF, switched in by extra_load = 1: its bottom plate

@@ -2,7 +2,7 @@ lanrefbias start-up from a 1 ms supply ramp
 .include fixture.sp
 .param extra_load=0
 vsupply supply 0 dc {vdd} pwl(0 0 1m {vdd})
-xdut vdd 0 vref iout0 iout1 iout2 iout3 lanrefbias
+xdut vdd 0 en vref iout0 iout1 iout2 iout3 lanrefbias
 ehref href 0 vdd 0 {1.2/vdd}
 
 * a second consumer capacitor of 10 pF, switched in by extra_load = 1: its bottom plate

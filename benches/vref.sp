@@ -2,7 +2,7 @@ lanrefbias vref and bias outputs at the operating point
 .include fixture.sp
 vsupply supply 0 {vdd}
 vhref href 0 1.2
-xdut vdd 0 vref iout0 iout1 iout2 iout3 lanrefbias
+xdut vdd 0 en vref iout0 iout1 iout2 iout3 lanrefbias
 
 * replica of one m3 finger at m3's terminal voltages, read for its saturation voltage,
 * because the drawn core's devices are renumbered on extraction

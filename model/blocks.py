@@ -126,8 +126,8 @@ class Simulator:
     def ota_bench(self):
         return "\n".join([
             f"vdd vdd 0 {self.vdd:g}",
-            "xreference vdd 0 pg na iota isu iout0 iout1 iout2 iout3 ptat_ref",
-            "xreference_start vdd 0 pg startup_ref",
+            "xreference vdd 0 vdd pg na iota isu iout0 iout1 iout2 iout3 ptat_ref",
+            "xreference_start vdd 0 vdd pg startup_ref",
             *[f"vhold{index} iout{index} 0 1.2" for index in range(4)],
             "visu isu 0 0.6",
             "xota vdd 0 inp inn out iota ota",
@@ -244,7 +244,7 @@ class Simulator:
         loads = [line for line in fixture if not line.lower().startswith(".include")]
         body = "\n".join([f".include {self.root / 'spice' / 'lanrefbias.sp'}", *loads,
                           f"vsupply supply 0 {self.vdd:g}", "vhref href 0 1.2",
-                          "xdut vdd 0 vref iout0 iout1 iout2 iout3 lanrefbias"])
+                          "xdut vdd 0 en vref iout0 iout1 iout2 iout3 lanrefbias"])
         control = "\n".join([
             f"dc temp {TEMPERATURES[0]:g} {TEMPERATURES[-1]:g} 5",
             "set wr_singlescale", "set wr_vecnames",

@@ -1,7 +1,7 @@
-.subckt lanrefbias vdd vss vref iout0 iout1 iout2 iout3
-xreference vdd vss pg na iota isu iout0 iout1 iout2 iout3 ptat_ref
-xreference_start vdd vss pg startup_ref
+.subckt lanrefbias vdd vss en vref iout0 iout1 iout2 iout3
+xreference vdd vss en pg na iota isu iout0 iout1 iout2 iout3 ptat_ref
+xreference_start vdd vss en pg startup_ref
 xamplifier vdd vss vb va vg iota ota
 xcore vdd vss vg va vb vref bgr_core
-xcore_start vdd vss isu vg va startup_core
+xcore_start vdd vss en isu vg va vref startup_core
 .ends lanrefbias

@@ -110,7 +110,10 @@ cw_nr3 nr3 vss 2f
 cw_nr4 nr4 vss 2f
 .ends ptat_ref_cell
 
-.subckt ptat_ref vdd vss pg na iota isu iout0 iout1 iout2 iout3
+.subckt ptat_ref vdd vss en pg na iota isu iout0 iout1 iout2 iout3
 xamp vdd vss na nb nt pg ptat_ref_amp
 xcell vdd vss pg na nb nt iota isu iout0 iout1 iout2 iout3 ptat_ref_cell
+
+* power-down, pg to vdd turns every mirror and the amplifier's tail off
+xmoff pg en vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends ptat_ref

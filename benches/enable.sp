@@ -1,0 +1,40 @@
+lanrefbias start-up from a rise of en with the supply steady
+.include fixture.sp
+.param extra_load=0
+vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
+xdut vdd 0 en vref iout0 iout1 iout2 iout3 lanrefbias
+ehref href 0 vdd 0 {1.2/vdd}
+
+* a second consumer capacitor of 10 pF, switched in by extra_load = 1: its bottom plate
+* follows vref when extra_load = 0, so it then holds no charge
+xextra_cap vref extra_bottom sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+eextra_bottom extra_bottom 0 vref 0 {1 - extra_load}
+
+.save v(vref) v(en) i(vhold0) i(vhold1) i(vhold2) i(vhold3)
+
+.control
+op
+let vref_final = v(vref)
+let iout_final = vector(4)
+foreach output 0 1 2 3
+  let iout_final[$output] = i(vhold$output)
+end
+
+* the supply ramps in 10 us with en low, en rises at 30 us, judged 20 us later
+alterparam en_fall=0
+alterparam en_rise=30u
+reset
+tran 20n 50u uic
+meas tran vref_before find v(vref) at=30u
+let vref_before_mv = vref_before*1e3
+echo "vref_before_mv = $&vref_before_mv"
+meas tran vref_late find v(vref) at=50u
+let err_pct = 100*abs(vref_late - op1.vref_final)/op1.vref_final
+echo "err_pct = $&err_pct"
+foreach output 0 1 2 3
+  meas tran iout_late find i(vhold$output) at=50u
+  let err_pct = 100*abs(iout_late - op1.iout_final[$output])/op1.iout_final[$output]
+  echo "err_pct = $&err_pct"
+end
+.endc
+.end
