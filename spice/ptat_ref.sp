@@ -116,4 +116,13 @@ xcell vdd vss pg na nb nt iota isu iout0 iout1 iout2 iout3 ptat_ref_cell
 
 * power-down, pg to vdd turns every mirror and the amplifier's tail off
 xmoff pg en vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* iota to vss with en low, because the ota's bias diode otherwise floats up on the mirrors'
+* leakage and lets the ota's wide lvt tail draw some 3 ua at ff, 125 c
+xmen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmen_n enb en vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmoff_iota iota enb vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+cw_enb enb vss 2f
 .ends ptat_ref
