@@ -6,6 +6,10 @@ xdut vdd 0 en vref iout0 iout1 iout2 iout3 lanrefbias
 * the holds follow the supply, so that no output is back-driven while vdd is low
 ehref href 0 vdd 0 {1.2/vdd}
 
+* gear, because trapezoidal integration leaves a slowly decaying error of a few hundred na
+* in the hold sources' currents after a fast edge
+.options method=gear
+
 .save v(vdd) v(vref) i(vsupply) i(vhold0) i(vhold1) i(vhold2) i(vhold3)
 
 .control

@@ -10,6 +10,10 @@ ehref href 0 vdd 0 {1.2/vdd}
 xextra_cap vref extra_bottom sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 eextra_bottom extra_bottom 0 vref 0 {1 - extra_load}
 
+* gear, because trapezoidal integration leaves a slowly decaying error of a few hundred na
+* in the hold sources' currents after a fast edge
+.options method=gear
+
 .control
 op
 let vref_final = v(vref)
