@@ -27,7 +27,7 @@ let vref_off_mv = vref_off*1e3
 echo "vref_off_mv = $&vref_off_mv"
 foreach output 0 1 2 3
   meas tran iout_off avg i(vhold$output) from=1.9m to=2m
-  let pd_iout_na = iout_off*1e9
+  let pd_iout_na = abs(iout_off)*1e9
   echo "pd_iout_na = $&pd_iout_na"
 end
 .endc

@@ -208,6 +208,21 @@ R1 written with nine units
 
 The planted model fault (tests/faults/r1_nine_units.patch) writes R1 with nine units in the schematic and shorts the tenth in the drawing, so LVS still matches (``signoff run signoff/bgr_core.toml --only lvs`` on a patched copy passed). R1 is 10 % low, so the core current rises from 10.21 to 11.36 µA and the model's VREF moves from 1.2236 to 1.2807 V at tt (+57.1 mV), with the model still within 0.0114 mV of the transistor sweep; the vref bench reads 1.2808 V, which misses vref_typ (at most 1.26 V). The model's noise estimate at 10 kHz rises from 284.4 to 302.3 nV/√Hz. These are the model and vref benches at tt on a patched copy at commit a4f8320 with the later servo change; the bias outputs do not move (9.89 µA), because ptat_ref has its own resistor.
 
+Trapezoidal error in the hold currents
+--------------------------------------
+
+The first power-down run read each bias output at -474 nA with en low, while an operating point with en low gave 0.045 nA (powerdown bench, tt). The error came from trapezoidal integration: after en falls, the currents of the zero-volt hold sources carried a slowly decaying error of 0.2 to 0.5 µA, which a tighter reltol cut to about 1 nA and gear integration removed (0.045 nA, matching the operating point). The same error gave the first en_pulse run 3.46 % on one output at tt. Every transient bench that reads the hold currents (startup, startup_slow, startup_cycle, enable, enable_pulse, powerdown) now runs with gear. With it the startup bench at tt reads 9.2e-6 % on vref and 1.1e-6 % on the outputs.
+
+Power-down current of the unbiased nodes
+----------------------------------------
+
+With en low every bias is gone, so the OTA's and startup_ref's inner nodes float and relax by leakage. The supply current falls from 0.19 µA 55 µs after en falls to 0.1 µA at 100 µs and 6 nA at 2 ms (one-off transient of the powerdown deck at tt), so the powerdown bench averages the current from 1.9 to 2 ms after en falls. At ff, 1.98 V and 125 °C the current settled at 3.67 µA, over the 2 µA of pd_idd_hot. An operating point with en low and each block's supply measured apart gave 2.95 µA in the OTA. Its bias input iota floated up to 0.27 V on the leakage of ptat_ref's mirror outputs, so the OTA's own bias devices half turned its tail on. iota is now pulled to vss by an nfet on the inverted en inside ptat_ref, which brings the whole reference to 1.87 µA at ff (powerdown bench, ff). Of that, 1.54 µA is still the OTA: its tail of 27 lvt units leaks at zero VSG into the pair, and the bleed sinks, whose gate rises to 0.35 V on the leakage of their own bias source, carry it to vss. The tail and bleed nodes are inside the drawn OTA, so the remaining leakage goes with the OTA's redesign.
+
+Noise off typical
+-----------------
+
+The noise at 10 kHz is 283.9 nV/√Hz at tt, 376.7 at sf and 246.3 at fs (noise bench at tt, 27 °C and 1.8 V, and one-off copies of its deck with the sf and fs model files). Q1's flicker noise alone gives 160, 257 and 112 nV/√Hz at vref at the three. The transfer from a current injected at va to vref at 10 kHz is 24.7 kΩ at all three (the same copies, with an AC current source at va), so the difference is in Q1's own noise. The kit's model card gives the pnp_05v5 a forward beta of 16.603 × dkbfpp5x × sw_nw_rs_mult^0.95, and sw_nw_rs_mult, the n-well sheet-resistance multiplier, comes from the FET corner's parameter file: 1.0 at tt, 0.42 at sf and 1.9 at fs. Beta is therefore about 18.7 at tt, 8.2 at sf and 34.5 at fs, and the base current at 10 µA is 2.3 times the typical one at sf and 0.54 times at fs. With af = 1.3 the flicker current density goes as the base current to the power 0.65, a ratio of 1.71 at sf and 0.67 at fs against the measured 1.60 and 0.70. The PNP's beta follows the MOS corner through the n-well, so the PNP noise does too. ``make crossings`` now prints the noise at every crossing. The noise row stays at typical, and the filter of the next revision takes the density at every crossing down by about three.
+
 Rows left out of reach
 ----------------------
 

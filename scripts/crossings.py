@@ -20,8 +20,8 @@ PENDING = Path("signoff/pending")
 OUT = Path("build/crossings")
 REPORT = Path("doc/crossings.rst")
 
-BENCHES = ["vref", "tc", "psrr", "startup", "startup_slow", "startup_cycle", "loop", "bias",
-           "ota_cm", "ota_ac", "ptat_block"]
+BENCHES = ["vref", "tc", "psrr", "noise", "startup", "startup_slow", "startup_cycle", "enable",
+           "enable_pulse", "loop", "bias", "ota_cm", "ota_ac", "ptat_block"]
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 TEMPERATURES = [-40, 125]
 SUPPLIES = [1.62, 1.98]
@@ -103,6 +103,7 @@ def write_configuration():
 
 
 ROW_LINE = re.compile(r"^row (\S+), (.+?): (.*)$")
+NOISE_LINE = re.compile(r"^noise (\S+): vn_10k_nv=([-+0-9.eE]+)")
 FIGURE = re.compile(r"^(\S+) (\S*) ?\((.*?)\) at ")
 
 
@@ -119,13 +120,16 @@ def read_crossing(corner):
     """Rows judged at one crossing, from its log; a missing log or exit code reads as a failed run."""
     log, code = OUT / f"{corner}.log", OUT / f"{corner}.exit"
     if not log.exists() or not code.exists():
-        return corner, -1, {}
-    found = {}
+        return corner, -1, {}, None
+    found, noise = {}, None
     for line in log.read_text().splitlines():
         match = ROW_LINE.match(line)
         if match:
             found[match[1]] = (match[2], match[3])
-    return corner, int(code.read_text()), found
+        match = NOISE_LINE.match(line)
+        if match and match[1] == corner:
+            noise = float(match[2])
+    return corner, int(code.read_text()), found, noise
 
 
 def pending_keys():
@@ -166,7 +170,7 @@ def write_report(results, rows, keys, commit):
 
     misses, unrun = [], []
     summary = {}
-    for corner, code, found in results:
+    for corner, code, found, _ in results:
         # signoff sim judges every row at the corner it is given, so rows held to some
         # crossings are read only there
         found = {name: entry for name, entry in found.items()
@@ -208,11 +212,26 @@ def write_report(results, rows, keys, commit):
         misses += [(name, corner, f"{status}: {detail}") for corner, status, detail in entry["other"]]
     lines.append("")
 
+    # the noise row holds at typical only, so the crossings print the density and judge nothing
+    lines += ["Noise at 10 kHz", "---------------", "",
+              "The ``noise`` bench's density at ``vref`` at 10 kHz, printed at every crossing and not judged.", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - nV/√Hz"]
+    for corner, _, _, noise in results:
+        if noise is None:
+            unrun.append((corner, "no noise figure"))
+        lines += [f"   * - ``{corner}``", "     - " + (f"{noise:.1f}" if noise is not None else "not measured")]
+    measured = [(noise, corner) for corner, _, _, noise in results if noise is not None]
+    if measured:
+        lines += ["", f"Least {min(measured)[0]:.1f} nV/√Hz (``{min(measured)[1]}``), greatest"
+                  f" {max(measured)[0]:.1f} nV/√Hz (``{max(measured)[1]}``)."]
+    lines.append("")
+
     lines += ["Misses", "------", ""]
     if not misses and not unrun:
         lines += ["No row was missed at any crossing.", ""]
     for corner, code in unrun:
-        lines.append(f"- ``{corner}``: the run exited {code} or judged no row; see build/crossings/{corner}.log.")
+        what = code if isinstance(code, str) else f"the run exited {code} or judged no row"
+        lines.append(f"- ``{corner}``: {what}; see build/crossings/{corner}.log.")
     unlisted = 0
     for name, corner, detail in misses:
         key = pending_for(name, corner, keys)
