@@ -11,6 +11,9 @@ ereplica_drain replica_drain 0 vref 0 1
 ereplica_source replica_source 0 vdd 0 1
 xreplica replica_drain replica_gate replica_source replica_source sky130_fd_pr__pfet_01v8 l=10 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
+* ac probe of vref's source resistance, idle at the operating point
+iprobe 0 vref dc 0 ac 1
+
 .control
 op
 let vref_v = v(vref)
@@ -40,5 +43,10 @@ let inj_channel = @m.xdut.xcore_start.xminj.msky130_fd_pr__pfet_01v8_lvt[id]
 let inj_junction = @m.xdut.xcore_start.xminj.msky130_fd_pr__pfet_01v8_lvt[ibd]
 let core_start_leak_na = (abs(inj_channel) + abs(inj_junction))*1e9
 echo "core_start_leak_na = $&core_start_leak_na"
+
+* source resistance at 1 hz, where the load capacitor is some 160 gohm
+ac lin 1 1 1
+let vref_rout_kohm = mag(v(vref))/1e3
+echo "vref_rout_kohm = $&vref_rout_kohm"
 .endc
 .end
