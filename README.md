@@ -28,10 +28,10 @@ The datasheet, with the pin table, operating conditions, electrical characterist
 |---|---|---|
 | `bgr_core` | vdd vss vg va vb vref | M1 to M3 (pfet_01v8, 4 × W 40 L 10 each), Q1 (1 unit) on va, R1 (10 units) over Q2 (8 units) at vb, R2 (88 units) over Q3 (1 unit) at vref, drain resistors RD1 and RD2 (each the resistance of R2) from M1 to va and from M2 to vb, about 53 pF Cc from vdd to vg (lvt gate capacitors under MIM) |
 | `ota` | vdd vss inp inn out ibias | PMOS-input symmetrical cascode OTA, about 35 µA a side with 25 µA of it bled off below the pair, out rising with inp, biased from 5 µA into ibias |
-| `ptat_ref` | vdd vss pg na iota isu iout0 iout1 iout2 iout3 | amplifier-forced ΔVBE/R cell (R3 50 units), 5 µA into iota, 1 µA into isu, 10 µA into each iout |
-| `startup_ref` | vdd vss pg | pulls pg down through a bounded current while a replica of ptat_ref's mirror unit carries less than about 0.1 to 0.4 µA |
-| `startup_core` | vdd vss isu vg va | steers the 1 µA of isu into va while a replica of an M1 finger shows the core off, then into vss |
-| `lanrefbias` | vdd vss vref iout0 iout1 iout2 iout3 | top level, wires only |
+| `ptat_ref` | vdd vss en pg na iota isu iout0 iout1 iout2 iout3 | amplifier-forced ΔVBE/R cell (R3 50 units), 5 µA into iota, 1 µA into isu, 10 µA into each iout; with en low pg goes to vdd and iota to vss |
+| `startup_ref` | vdd vss en pg | pulls pg down through a bounded current while a replica of ptat_ref's mirror unit carries less than about 0.1 to 0.4 µA |
+| `startup_core` | vdd vss en isu vg va vref | steers the 1 µA of isu into va while a replica of an M1 finger shows the core off, then into vss; with en low vg goes to vdd and vref to vss |
+| `lanrefbias` | vdd vss en vref iout0 iout1 iout2 iout3 | top level, wires only; en high runs the reference |
 
 Resistors of R1 and R2 are res_high_po units of W 5.73 µm (about 537 Ω at tt and 27 °C), so R2/R1 is a count ratio. R2 was set at typical for the least box temperature coefficient and is never changed per corner. Because Q1 and Q3 are single units at the same current and the OTA holds va equal to vb, the drain resistors place the drains of M1 and M2 at vref's level, so all three mirror devices see the same VSD and move alike with the supply. They are narrow units (W 1.41 µm) to keep their capacitance off the loop.
 
