@@ -20,9 +20,10 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# drawn bandgap core and ota, build/gds/*.gds
+# drawn bandgap core and ota, build/gds/*.gds, then the series resistance of the core's current paths
 layout: deps
 	python3 layout/draw.py
+	python3 layout/paths.py build/gds/bgr_core.gds
 
 # doc/layout_*.png from the drawn blocks
 layout-plots: layout

@@ -1,6 +1,6 @@
 from layout import kit
-from layout.kit import (LI, MET1, MET2, MET3, MET4, NWELL, PSDM, RPM, TAP, Canvas, mim, mos, pnp_cell, resistor,
-                        tap, via1, via2, via3, via_point)
+from layout.kit import (LI, MCON, MET1, MET2, MET3, MET4, NWELL, PSDM, RPM, TAP, Canvas, mim, mos, pnp_cell, resistor,
+                        tap, via1, via2, via3, via_point, via_stack)
 
 TAP_WIDTH = 0.5
 LINE = 0.6
@@ -15,6 +15,13 @@ HEAD = 2.08
 
 # vg ties between the mirror's and the capacitors' gate bars
 LINKS = (40.0, 60.0, 90.0)
+
+# pnp array, columns and rows of units
+PNP_COLUMNS, PNP_ROWS = 7, 5
+Q1, Q3 = (2, 2), (5, 2)
+
+# route widths: e2 wide, e3 narrower so that r2's series metal keeps r1's share, sense wires thin
+E2_WIDTH, E3_WIDTH, SENSE = 6.0, 1.0, 0.6
 
 
 def ring(canvas, x0, y0, x1, y1, polarity):
@@ -35,12 +42,20 @@ def jumper(canvas, a, b, half=0.5):
     canvas.box(MET1, min(a[2], b[2]) - 0.1, y - half, max(a[0], b[0]) + 0.1, y + half)
 
 
+def inset(pad):
+    """a head pad less 0.1 at each end, so that metal above it stays off the body"""
+    return pad[0], pad[1] + 0.1, pad[2], pad[3] - 0.1
+
+
 def bridge(canvas, a, b):
-    """met2 between two head pads, with a via1 on each"""
-    (xa, ya), (xb, yb) = centre(a), centre(b)
-    for x, y in ((xa, ya), (xb, yb)):
-        via1(canvas, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    canvas.box(MET2, min(xa, xb) - 0.2, min(ya, yb) - 0.2, max(xa, xb) + 0.2, max(ya, yb) + 0.2)
+    """met2 between two head pads of one row, over a via1 array on each"""
+    a, b = inset(a), inset(b)
+    low, high = max(a[1], b[1]), min(a[3], b[3])
+    if high - low < 1.0:
+        raise ValueError("bridge between pads of different rows")
+    for pad in (a, b):
+        via1(canvas, *pad)
+    canvas.box(MET2, min(a[2], b[2]), low, max(a[0], b[0]), high)
 
 
 def chain(canvas, units, first_side="top"):
@@ -77,19 +92,23 @@ def _stacked(pads, next_pads, side):
 
 
 def stack(canvas, pad, top=3):
-    x, y = centre(pad)
-    via_point(canvas, x, y, top)
-    return x, y
+    """via arrays over a whole head pad; returns the pad's centre"""
+    via_stack(canvas, *inset(pad), top)
+    return centre(pad)
 
 
-def route(canvas, points, layers):
-    """orthogonal path through points, segment i on layers[i], with via3 at the corners"""
-    half = LINE / 2
-    for (xa, ya), (xb, yb), layer in zip(points, points[1:], layers):
-        canvas.box(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
-    for (x, y), before, after in zip(points[1:-1], layers, layers[1:]):
-        if before != after:
-            via3(canvas, x - half, y - half, x + half, y + half)
+def kelvin(canvas, pad, force_top=2, sense_width=1.0):
+    """force and sense stacks side by side on one head pad, sense on the left up to met4
+
+    Returns the force stack's box (met1 up to force_top) and the sense stack's box (met1 to met4).
+    The two meet only in the pad's own met1, so the sense wire carries no current.
+    """
+    x0, y0, x1, y1 = inset(pad)
+    sense = (x0 + 0.03, y0, x0 + 0.03 + sense_width, y1)
+    force = (sense[2] + 0.4, y0, x1 - 0.03, y1)
+    via_stack(canvas, *sense, 4)
+    via_stack(canvas, *force, force_top)
+    return force, sense
 
 
 def implants(canvas, x0, y0, x1, y1):
@@ -110,14 +129,15 @@ def resistor_array(canvas, x, y):
             grid[slot, row] = resistor(canvas, x + slot * R_PITCH_X, y + (R_ROWS - 1 - row) * R_PITCH_Y, R_WIDTH, R_LENGTH)
     implants(canvas, x, y, x + (R_SLOTS - 1) * R_PITCH_X + R_WIDTH, y + (R_ROWS - 1) * R_PITCH_Y + R_LENGTH + 2 * HEAD)
 
-    # r2 snakes through the rows, two centre slots left to r1
+    # r2 runs down and up the columns beside r1, so that its units join by risers as r1's do and
+    # both ends sit on the top row; its last two columns stop a unit short
+    columns = list(range(1, 10)) + list(range(12, 21))
     r2 = []
-    for row in range(R_ROWS):
-        right = range(12, 19) if row == R_ROWS - 1 else range(12, 21)
-        slots = list(range(1, 10)) + list(right)
-        if row % 2:
-            slots.reverse()
-        r2 += [(grid[slot, row], slot, row) for slot in slots]
+    for index, slot in enumerate(columns):
+        rows = list(range(R_ROWS - 1 if slot in (19, 20) else R_ROWS))
+        if index % 2:
+            rows.reverse()
+        r2 += [(grid[slot, row], slot, row) for row in rows]
     vref_pad, e3_pad = chain(canvas, r2)
 
     # r1 runs down slot 10 and back up slot 11
@@ -230,62 +250,101 @@ def gate_caps(canvas, x, y, reach):
 
 
 def pnp_array(canvas, cell, x, y):
-    """5 x 6 units: q2 around q1, q3 beside them, dummies around all"""
+    """7 x 5 units: q2 around q1, q3 in a ring of dummies of its own beside them, dummies around all
+
+    Wires inside the array run along the cell edges, over the collector taps, so that no
+    wire crosses another unit's emitter or base.
+    """
     size = kit.PNP_SIZE
-    q1, q3 = (2, 2), (4, 2)
-    q2 = [(c, r) for c in (1, 2, 3) for r in (1, 2, 3) if (c, r) != q1]
-    for c in range(6):
-        for r in range(5):
+    q2 = [(c, r) for c in (1, 2, 3) for r in (1, 2, 3) if (c, r) != Q1]
+    for c in range(PNP_COLUMNS):
+        for r in range(PNP_ROWS):
             ox, oy = x + c * size, y + r * size
             canvas.place(cell, ox, oy)
-            dummy = (c, r) not in q2 and (c, r) not in (q1, q3)
+            dummy = (c, r) not in q2 and (c, r) not in (Q1, Q3)
             # base to collector, and to the emitter on a dummy
             canvas.box(LI, ox + 3.0, oy + 0.4, ox + 3.7, oy + (1.8 if dummy else 1.1))
-            if c < 5:
+            if c < PNP_COLUMNS - 1:
                 canvas.box(LI, ox + size - 0.35, oy + 3.0, ox + size + 0.35, oy + 3.7)
-            if r < 4:
+            if r < PNP_ROWS - 1:
                 canvas.box(LI, ox + 3.0, oy + size - 0.35, ox + 3.7, oy + size + 0.35)
 
     # collector taps of neighbours sit 0.26 apart, so merge them
-    for c in range(1, 6):
-        canvas.box(TAP, x + c * size - 0.2, y + 0.13, x + c * size + 0.2, y + 5 * size - 0.13)
-    for r in range(1, 5):
-        canvas.box(TAP, x + 0.13, y + r * size - 0.2, x + 6 * size - 0.13, y + r * size + 0.2)
+    width, height = PNP_COLUMNS * size, PNP_ROWS * size
+    for c in range(1, PNP_COLUMNS):
+        canvas.box(TAP, x + c * size - 0.2, y + 0.13, x + c * size + 0.2, y + height - 0.13)
+    for r in range(1, PNP_ROWS):
+        canvas.box(TAP, x + 0.13, y + r * size - 0.2, x + width - 0.13, y + r * size + 0.2)
 
     # substrate ring, joined to the outer collectors
-    width, height = 6 * size, 5 * size
     outline = (x - 1.0, y - 1.0, x + width + 1.0, y + height + 1.0)
     ring(canvas, *outline, "p")
     for edge in ((x - 1.2, y - 1.2, x + width + 1.2, y + 0.1), (x - 1.2, y + height - 0.1, x + width + 1.2, y + height + 1.2),
                  (x - 1.2, y - 1.2, x + 0.1, y + height + 1.2), (x + width - 0.1, y - 1.2, x + width + 1.2, y + height + 1.2)):
         canvas.box(PSDM, *edge)
-    for c in range(6):
+    for c in range(PNP_COLUMNS):
         canvas.box(LI, x + c * size + 3.0, y - 0.7, x + c * size + 3.7, y + 0.4)
         canvas.box(LI, x + c * size + 3.0, y + height - 0.4, x + c * size + 3.7, y + height + 0.7)
-    for r in range(5):
+    for r in range(PNP_ROWS):
         canvas.box(LI, x - 0.7, y + r * size + 3.0, x + 0.4, y + r * size + 3.7)
         canvas.box(LI, x + width - 0.4, y + r * size + 3.0, x + width + 0.7, y + r * size + 3.7)
+
+    # collector mesh: li over every cell edge, joining both collectors, with mcons up to a met1 grid
+    # that meets the ring; li alone would put some 50 ohm between q1's collector and the ring
+    columns = [x + c * size for c in range(PNP_COLUMNS + 1)]
+    rows = [y + r * size for r in range(PNP_ROWS + 1)]
+    for c, line in enumerate(columns):
+        low, high = (line - 1.0, line + 0.625) if c == 0 else (line - 0.625, line + 1.0) if c == PNP_COLUMNS \
+            else (line - 0.625, line + 0.625)
+        canvas.box(LI, low, y - 1.0, high, y + height + 1.0)
+        canvas.box(MET1, low if c == 0 else line - 0.4, y - 1.0, high if c == PNP_COLUMNS else line + 0.4,
+                   y + height + 1.0)
+        for j in range(int((height - 0.6) / 0.36)):
+            cy = y + 0.3 + j * 0.36
+            if min(abs(cy - row) for row in rows) > 0.4:
+                canvas.box(MCON, line - 0.085, cy, line + 0.085, cy + 0.17)
+    for r, line in enumerate(rows):
+        low, high = (line - 1.0, line + 0.625) if r == 0 else (line - 0.625, line + 1.0) if r == PNP_ROWS \
+            else (line - 0.625, line + 0.625)
+        canvas.box(LI, x - 1.0, low, x + width + 1.0, high)
+        canvas.box(MET1, x - 1.0, low if r == 0 else line - 0.4, x + width + 1.0, high if r == PNP_ROWS else line + 0.4)
+        for i in range(int((width - 0.6) / 0.36)):
+            cx = x + 0.3 + i * 0.36
+            if min(abs(cx + 0.085 - column) for column in columns) > 0.5:
+                canvas.box(MCON, cx, line - 0.085, cx + 0.17, line + 0.085)
 
     def emitter(c, r):
         return x + c * size + 2.4, y + r * size + 2.4, x + c * size + 4.3, y + r * size + 4.3
 
-    # e2 ring on met2, led out along the lower row past q3's column
+    # e2 ring on met2 and met3, led out along the lower row to the right
     for c, r in q2:
-        via1(canvas, *emitter(c, r))
-    for r in (1, 3):
-        canvas.box(MET2, emitter(1, r)[0], emitter(1, r)[1], emitter(3, r)[2], emitter(3, r)[3])
-    for c in (1, 3):
-        canvas.box(MET2, emitter(c, 1)[0], emitter(c, 1)[1], emitter(c, 3)[2], emitter(c, 3)[3])
-    e2_x, e2_y = x + 5 * size + 0.6, centre(emitter(3, 1))[1]
-    canvas.box(MET2, emitter(3, 1)[2], e2_y - 0.3, e2_x + 0.3, e2_y + 0.3)
-    via2(canvas, e2_x - 0.3, e2_y - 0.3, e2_x + 0.3, e2_y + 0.3)
+        via_stack(canvas, *emitter(c, r), 3)
+    for metal in (MET2, MET3):
+        for r in (1, 3):
+            canvas.box(metal, emitter(1, r)[0], emitter(1, r)[1], emitter(3, r)[2], emitter(3, r)[3])
+        for c in (1, 3):
+            canvas.box(metal, emitter(c, 1)[0], emitter(c, 1)[1], emitter(c, 3)[2], emitter(c, 3)[3])
+    lead = emitter(3, 1)
 
-    # q1 and q3 straight up to met3
-    for c, r in (q1, q3):
-        via1(canvas, *emitter(c, r))
-        via2(canvas, *emitter(c, r))
-    return {"va": centre(emitter(*q1)), "e2": (e2_x, e2_y), "e3": centre(emitter(*q3)),
-            "lane_x": x + 5 * size + 4.3, "lane_y": y + 3.5 * size}
+    # q1: force below, sense above, apart from met2 up, both on the emitter's own met1
+    c, r = Q1
+    left, bottom = x + c * size + 1.9, y + r * size + 1.9
+    force = (left, bottom, left + 2.9, bottom + 1.45)
+    sense = (left, bottom + 1.85, left + 2.9, bottom + 2.9)
+    via_stack(canvas, *force, 4)
+    via_stack(canvas, *sense, 4)
+    middle = x + c * size + size / 2
+    edge_low, edge_high = y + r * size, y + (r + 1) * size
+    canvas.box(MET4, middle - 0.5, edge_low - 0.5, middle + 0.5, force[3])
+    canvas.box(MET4, middle - 0.3, sense[1], middle + 0.3, edge_high + 0.3)
+    force_x, sense_x = x + (PNP_COLUMNS - 1) * size, x + width
+    canvas.box(MET4, middle - 0.5, edge_low - 0.5, force_x + 0.5, edge_low + 0.5)
+    canvas.box(MET4, middle - 0.3, edge_high - 0.3, sense_x + 0.3, edge_high + 0.3)
+
+    # q3 straight up to met3
+    q3 = emitter(*Q3)
+    via_stack(canvas, *q3, 3)
+    return {"e2": lead, "e3": q3, "va_force": (force_x, edge_low), "va_sense": (sense_x, edge_high), "ring": outline}
 
 
 def compensation_mims(canvas, x, top, reach):
@@ -324,15 +383,16 @@ def draw(layout):
     row = mirror(canvas, 1.92, mirror_y)
     mirror_top = mirror_y + 21.7 + 21.98
 
-    # gate capacitors under the mims, pnp array beside them
+    # gate capacitors under the mims, pnp array beside them and clear of the lower mims
     drop_x = 0.6
     caps = gate_caps(canvas, 1.1, mirror_top + 0.67, drop_x - 0.3)
     band_top = mirror_top + 0.67 + 29.2 + 29.18
     mims = compensation_mims(canvas, 2.3, band_top, drop_x - 0.3)
-    pnp = pnp_array(canvas, pnp_cell(layout), caps["right"] + 1.6, band_top - 1.0 - 5 * kit.PNP_SIZE)
+    pnp = pnp_array(canvas, pnp_cell(layout), caps["right"] + 1.6, mims["bar"][3] + 1.32)
 
-    # drain buses, both rows' sets tied by the met3 drop
-    reach = {"d1": drains["d1"], "d2": drains["d2"], "vref": resistors["vref"]}
+    # drain buses, both rows' sets tied by the met3 drop; vref's drop lands beside its sense stack
+    vref_force, vref_sense = kelvin(canvas, resistors["vref"], force_top=3)
+    reach = {"d1": inset(drains["d1"]), "d2": inset(drains["d2"]), "vref": vref_force}
     for net, pad in reach.items():
         target_x = centre(pad)[0]
         levels = [buses[net] for buses in row["buses"]]
@@ -340,9 +400,12 @@ def draw(layout):
             xs = row["spans"][net] + [target_x]
             canvas.box(MET2, min(xs) - 0.25, level - 0.25, max(xs) + 0.25, level + 0.25)
             via2(canvas, target_x - 0.25, level - 0.25, target_x + 0.25, level + 0.25)
-        tx, ty = stack(canvas, pad)
-        canvas.box(MET3, tx - LINE / 2, ty - 0.2, tx + LINE / 2, max(levels) + 0.25)
-    canvas.label(MET3, "vref", centre(resistors["vref"])[0], strip_y + 6.0)
+        if net != "vref":
+            via_stack(canvas, *pad, 3)
+        canvas.box(MET3, target_x - LINE / 2, pad[1], target_x + LINE / 2, max(levels) + 0.25)
+    canvas.box(MET4, vref_sense[0], vref_sense[1], vref_sense[2], strip_y + 9.0)
+    canvas.label(MET4, "vref", centre(vref_sense)[0], strip_y + 8.0,
+                 (vref_sense[0], strip_y + 7.0, vref_sense[2], strip_y + 9.0))
 
     # vg: mirror bar, capacitor bars and the mim top plates
     for link_x in LINKS:
@@ -368,27 +431,72 @@ def draw(layout):
         via1(canvas, link_x - 0.2, level - 0.2, link_x + 0.2, level + 0.2)
         via2(canvas, link_x - 0.2, level - 0.2, link_x + 0.2, level + 0.2)
 
-    # emitters down the free column right of the lowest mim, across on met4 over the mirror
-    va_x, va_y = pnp["va"]
-    e2_x, e2_y = pnp["e2"]
-    e3_x, e3_y = pnp["e3"]
-    va_pad = stack(canvas, drains["va"])
-    e2_pad = stack(canvas, resistors["e2"])
-    e3_pad = stack(canvas, resistors["e3"])
-    route(canvas, [(va_x, va_y), (va_x, pnp["lane_y"]), (pnp["lane_x"], pnp["lane_y"]), (pnp["lane_x"], mirror_y + 11.0),
-                   (va_pad[0], mirror_y + 11.0), va_pad], [MET3, MET3, MET3, MET4, MET3])
-    route(canvas, [(e2_x, e2_y), (e2_x, mirror_y + 7.0), (e2_pad[0], mirror_y + 7.0), e2_pad], [MET3, MET4, MET3])
-    route(canvas, [(e3_x, e3_y), (e3_x, mirror_y + 3.0), (e3_pad[0], mirror_y + 3.0), e3_pad], [MET3, MET4, MET3])
-    canvas.label(MET3, "va", va_pad[0], va_pad[1] + 3.0)
+    # The pnp wires come down a lane right of the mirror and enter the field over its head rows,
+    # never over a resistor body: e2 and e3 on met3, va's force and both sense wires on met4.
+    lane = pnp["va_force"][0] - 0.5
+    heads_low = resistors["e2"][1] + 0.1
+    turn_x = drains["vb"][2] + 2.3
+    turn_y = strip_y + 5.6
 
-    # vb from rd2's end to r1's top
-    vb_from = stack(canvas, drains["vb"])
-    vb_to = stack(canvas, resistors["vb"])
-    vb_level = strip_y + 7.0
-    route(canvas, [vb_from, (vb_from[0], vb_level), (vb_to[0], vb_level), vb_to], [MET3, MET4, MET3])
-    canvas.label(MET3, "vb", vb_to[0], vb_to[1] + 3.0)
+    # e2 from r1's last unit to the q2 ring
+    e2 = resistors["e2"]
+    stack(canvas, e2)
+    e2_x = lane + 0.4
+    canvas.box(MET3, e2[0], heads_low, turn_x + E2_WIDTH, strip_y + 1.1)
+    canvas.box(MET3, turn_x, heads_low, turn_x + E2_WIDTH, turn_y + E2_WIDTH)
+    canvas.box(MET3, turn_x, turn_y, e2_x + E2_WIDTH, turn_y + E2_WIDTH)
+    canvas.box(MET3, e2_x, turn_y, e2_x + E2_WIDTH, pnp["e2"][3] + 1.0)
+    canvas.box(MET2, pnp["e2"][2], pnp["e2"][1], e2_x + E2_WIDTH, pnp["e2"][3])
+    canvas.box(MET3, pnp["e2"][2], pnp["e2"][1] - 1.0, e2_x + E2_WIDTH, pnp["e2"][3] + 1.0)
+    via2(canvas, e2_x, pnp["e2"][1], e2_x + E2_WIDTH, pnp["e2"][3])
+
+    # e3 from r2's last unit to q3
+    e3 = resistors["e3"]
+    stack(canvas, e3)
+    e3_x = pnp["va_sense"][0] + 0.8
+    q3_y = centre(pnp["e3"])[1]
+    canvas.box(MET3, e3[0], heads_low, e3_x, heads_low + E3_WIDTH)
+    canvas.box(MET3, e3_x - E3_WIDTH, heads_low, e3_x, q3_y + E3_WIDTH / 2)
+    canvas.box(MET3, pnp["e3"][0], q3_y - E3_WIDTH / 2, e3_x, q3_y + E3_WIDTH / 2)
+
+    # va's force from rd1's end to q1
+    va = inset(drains["va"])
+    via_stack(canvas, *va, 4)
+    canvas.box(MET4, va[0], va[1], lane + 1.0, va[3])
+    canvas.box(MET4, lane, va[1], lane + 1.0, pnp["va_force"][1])
+
+    # vb's force from rd2's end to r1's top, on met2 over the tap strip
+    vb_force, vb_sense = kelvin(canvas, resistors["vb"])
+    rd2 = inset(drains["vb"])
+    via1(canvas, *rd2)
+    track_low, track_high = strip_y - 0.3, strip_y + 0.7
+    canvas.box(MET2, rd2[0], track_low, rd2[2], rd2[3])
+    canvas.box(MET2, vb_force[0], track_low, rd2[2], track_high)
+    canvas.box(MET2, vb_force[0], vb_force[1], vb_force[0] + 1.0, track_high)
+
+    # sense wires to the va and vb pins, side by side in the lane
+    pin_y = pnp["va_force"][1] - 30.0
+    vb_x = e2_x + E2_WIDTH - SENSE
+    sense_y = (track_low + track_high) / 2
+    canvas.box(MET4, vb_sense[0], vb_sense[1], vb_sense[2], sense_y + SENSE / 2)
+    canvas.box(MET4, vb_sense[0], sense_y - SENSE / 2, vb_x + SENSE, sense_y + SENSE / 2)
+    canvas.box(MET4, vb_x, sense_y - SENSE / 2, vb_x + SENSE, pin_y + 1.0)
+    va_x = pnp["va_sense"][0] - SENSE / 2
+    canvas.box(MET4, va_x, pin_y - 1.0, va_x + SENSE, pnp["va_sense"][1])
+    canvas.label(MET4, "va", va_x + SENSE / 2, pin_y, (va_x, pin_y - 1.0, va_x + SENSE, pin_y + 1.0))
+    canvas.label(MET4, "vb", vb_x + SENSE / 2, pin_y, (vb_x, pin_y - 1.0, vb_x + SENSE, pin_y + 1.0))
+
+    # vss star at the pnp ring's corner, a met2 strap down the lane to the field's ring
+    ring_low = pnp["ring"][1]
+    strap_right = pnp["ring"][2] - 0.1
+    canvas.box(MET1, lane, ring_low - 1.5, strap_right, ring_low + 0.46)
+    via1(canvas, lane, ring_low - 1.5, strap_right, ring_low + 0.4)
+    canvas.box(MET2, lane, 2.0, strap_right, ring_low + 0.4)
+    via1(canvas, right[0] + 0.06, 2.0, right[2] + 1.6, ring_top - 2.0)
+    canvas.box(MET2, right[0] + 0.06, 2.0, strap_right, ring_top - 2.0)
+    canvas.label(MET2, "vss", (lane + strap_right) / 2, ring_low - 0.5,
+                 (lane, ring_low - 1.5, strap_right, ring_low + 0.4))
 
     # supplies
     canvas.label(MET1, "vdd", *centre(row["ring"]))
-    canvas.label(MET1, "vss", *centre(bottom))
     return canvas.cell

@@ -113,6 +113,13 @@ def via3(canvas, x0, y0, x1, y1):
     cuts(canvas, VIA3, x0, y0, x1, y1, 0.2, 0.2, 0.09)
 
 
+def via_stack(canvas, x0, y0, x1, y1, top, bottom=1):
+    """via arrays over one box from met{bottom} up to met{top}"""
+    for level, via in ((1, via1), (2, via2), (3, via3)):
+        if bottom <= level < top:
+            via(canvas, x0, y0, x1, y1)
+
+
 def via_point(canvas, x, y, top, size=0.4):
     """stack from met1 up to met2, met3 or met4 at a point"""
     half = size / 2
