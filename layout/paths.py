@@ -327,21 +327,28 @@ def resistance(drawing, net, start, end, probe=None):
 
 
 def chain(drawing, first):
-    """units of a resistor chain from its first head; returns the link nets and the last head"""
+    """units of a resistor chain from its first head; returns the link heads, the last head and the
+    number of units, a unit shorted head to head being passed over as a wire"""
     links, head = [], first
     seen = {head["unit"]}
+    passed = set()
     while True:
         other = [h for h in drawing.heads if h["unit"] == head["unit"] and h is not head]
         if len(other) != 1:
             raise Missing("resistor unit without two heads")
         exit_head = other[0]
-        onward = [h for h in drawing.heads_on(exit_head["net"]) if h["unit"] not in seen]
+        here = drawing.heads_on(exit_head["net"])
+        onward = {h["unit"] for h in here if h["unit"] not in seen}
+        shorted = {unit for unit in onward if sum(h["unit"] == unit for h in here) == 2}
+        seen |= shorted
+        passed |= shorted
+        onward -= shorted
         if not onward:
-            return links, exit_head, len(seen)
+            return links, exit_head, len(seen) - len(passed)
         if len(onward) != 1:
             raise Missing("resistor chain branches")
-        links.append((exit_head, onward[0]))
-        head = onward[0]
+        head = next(h for h in here if h["unit"] in onward)
+        links.append((exit_head, head))
         seen.add(head["unit"])
 
 
