@@ -1,6 +1,6 @@
 from layout import kit
 from layout.kit import (LI, MCON, MET1, MET2, MET3, MET4, NWELL, PSDM, RPM, TAP, Canvas, mim, mos, pnp_cell, resistor,
-                        tap, via1, via2, via3, via_point, via_stack)
+                        tap, via1, via2, via_point, via_stack)
 
 TAP_WIDTH = 0.5
 LINE = 0.6
@@ -20,7 +20,7 @@ LINKS = (40.0, 60.0, 90.0)
 PNP_COLUMNS, PNP_ROWS = 7, 5
 Q1, Q3 = (2, 2), (5, 2)
 
-# route widths: e2 wide, e3 narrower so that r2's series metal keeps r1's share, sense wires thin
+# route widths: e2 wide, because r1 is a ninth of r2 and so nine times as sensitive to series metal
 E2_WIDTH, E3_WIDTH, SENSE = 6.0, 1.0, 0.6
 
 

@@ -46,11 +46,6 @@ class Drawing:
         self.top = self.layout.top_cell()
         self.top.flatten(True)
         self.dbu = self.layout.dbu
-
-        def region(spec):
-            return db.Region(self.top.begin_shapes_rec(self.layout.layer(*spec)))
-
-        self.region = region
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
         self.layers = {}
         for name, spec in list(METALS.items()) + [(name, spec) for name, (spec, _, _) in CUTS.items()]:
@@ -80,6 +75,9 @@ class Drawing:
         self.substrate_taps = self._substrate_taps()
         self.drain_contacts = self.region(LICON) & (self.region(DIFF) - self.region(PNP_MARK))
 
+    def region(self, spec):
+        return db.Region(self.top.begin_shapes_rec(self.layout.layer(*spec)))
+
     def net_at(self, metal, point):
         return self.l2n.probe_net(self.layers[metal], point)
 
@@ -104,7 +102,7 @@ class Drawing:
         net = self.net_at(metal, place)
         if net is None:
             raise Missing(f"label {text} lies on no {metal}")
-        pins = region_of(self, PINS[metal]) if metal in PINS else db.Region()
+        pins = self.region(PINS[metal]) if metal in PINS else db.Region()
         reach = db.DBox(place.x - PIN_REACH, place.y - PIN_REACH, place.x + PIN_REACH, place.y + PIN_REACH)
         area = db.Region(reach.to_itype(self.dbu))
         pin = pins.interacting(area)
@@ -162,10 +160,6 @@ class Drawing:
 
 def same(a, b):
     return a is not None and b is not None and a.cluster_id == b.cluster_id
-
-
-def region_of(drawing, spec):
-    return drawing.region(spec)
 
 
 class Grid:
@@ -494,6 +488,8 @@ def report(rows, found, errors, notes, out=sys.stdout):
     if {"e_a", "e_b", "e_ref", "r1", "r2", "bases"} <= found.keys():
         (n1, r1), (n2, r2) = found["r1"], found["r2"]
         q1, q2, q3 = found["bases"]
+        # VREF = VBE3 + q3's base + e_ref + (r2 / r1)(dVBE + q1's base - q2's base + e_a - e_b),
+        # each resistor with its own series metal
         ratio = n2 / n1
         ptat = BRANCH * n2 * UNIT
         shift = q3 + found["e_ref"] + ratio * (q1 - q2 + found["e_a"] - found["e_b"]) + \
