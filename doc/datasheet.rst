@@ -269,7 +269,7 @@ Source names the netlist. "Extracted core" means ``bgr_core`` and ``ota`` extrac
      - estimate
    * - Bounding box of the drawn ``bgr_core``, µm² (``core_area``)
      - none (reported)
-     - 27,459
+     - 29,488
      - none
      - layout
      - extracted
@@ -600,14 +600,14 @@ Layout
      - Bounding box
      - Area
    * - ``bgr_core``
-     - 147.4 × 186.3 µm
-     - 27,459 µm²
+     - 154.1 × 191.3 µm
+     - 29,488 µm²
    * - ``ota``
      - 116.3 × 161.2 µm
      - 18,740 µm²
    * - Both
      -
-     - 46,199 µm² (0.046 mm²)
+     - 48,228 µm² (0.048 mm²)
 
 The areas are the bounding boxes printed by the extracted run (rows ``core_area`` and ``ota_area``).
 
@@ -618,11 +618,11 @@ The areas are the bounding boxes printed by the extracted run (rows ``core_area`
    * - Devices
      - Arrangement
    * - Q1, Q2, Q3
-     - PNP array of 5 × 6 cells. Q1 at the centre of a 3 × 3 block with Q2's eight units around it, Q3 in a fourth column, a ring of dummies and a substrate tie ring.
+     - PNP array of 7 × 5 cells. Q1 at the centre of a 3 × 3 block with Q2's eight units around it, Q3 two columns over inside dummies of its own, a ring of dummies and a substrate tie ring. The collectors meet a met1 grid on every cell edge, with the vss pin at the array's corner.
    * - M1, M2, M3
      - Two rows of W 20 µm fingers, each D AA BB CCCC BB AA D with dummies D.
    * - R1, R2
-     - One array of five rows of 22 units, R1 down and up the two centre columns, a dummy at both ends of every row.
+     - One array of five rows of 22 units, R1 down and up the two centre columns and R2 down and up the others, a dummy at both ends of every row. No wire above met1 crosses a resistor body.
    * - RD1, RD2
      - Interleaved in one row with end dummies.
    * - Cc

@@ -102,10 +102,10 @@ The 30 transistor samples are read from the logs of the mismatch bench's runs (`
 
 | Block | Bounding box | Area | Matching |
 |---|---|---|---|
-| `bgr_core` | 147.4 × 186.3 µm | 27,459 µm² | PNP array of 5 × 6 cells: Q1 at the centre of a 3 × 3 block with Q2's eight units around it, Q3 in a fourth column, a ring of dummies and a substrate tie ring. M1 to M3 as two rows of W 20 fingers, each D AA BB CCCC BB AA D with dummies D. R1 and R2 in one array of five rows of 22 units, R1 down and up the two centre columns and R2 in the rest, with a dummy at both ends of every row. RD1 and RD2 interleaved in one row with end dummies. Cc as 20 lvt gate-capacitor fingers under seven MIM units. |
+| `bgr_core` | 154.1 × 191.3 µm | 29,488 µm² | PNP array of 7 × 5 cells: Q1 at the centre of a 3 × 3 block with Q2's eight units around it, Q3 two columns over inside dummies of its own, a ring of dummies and a substrate tie ring. The collectors meet a met1 grid on every cell edge, strapped to the resistor field's ring, with the vss pin at the array's corner. M1 to M3 as two rows of W 20 fingers, each D AA BB CCCC BB AA D with dummies D. R1 and R2 in one array of five rows of 22 units, R1 down and up the two centre columns and R2 down and up the other columns, with a dummy at both ends of every row. va, vb and vref are sensed at Q1's emitter and at the top pads of R1 and R2 by wires that carry no current. RD1 and RD2 interleaved in one row with end dummies. Cc as 20 lvt gate-capacitor fingers under seven MIM units. |
 | `ota` | 116.3 × 161.2 µm | 18,740 µm² | Input pair in its own well on tail, two rows of 60 W 25 fingers in A B B A order swapped between the rows, with end dummies. Tail units in rows above and below the pair. NMOS loads M3/M4 and M8/M6 as A B B A with end dummies, NMOS cascodes in a mirrored order with end dummies, the PMOS mirror as two A B B A halves (one in each vdd well, the second swapped) without dummies, PMOS cascodes as A B B A with end dummies, bleed stacks of the two sides interleaved. |
 
-The areas are the bounding boxes that the run of the extracted columns printed (rows core_area and ota_area). Both blocks together take 46,199 µm² (0.046 mm²). The images below are made by `make layout-plots` (`layout/plot.py`) from the drawn GDS.
+The areas are the bounding boxes that the run of the extracted columns printed (rows core_area and ota_area). Both blocks together take 48,228 µm² (0.048 mm²). The images below are made by `make layout-plots` (`layout/plot.py`) from the drawn GDS.
 
 ![bgr_core layout](doc/layout_bgr_core.png) ![ota layout](doc/layout_ota.png)
 
