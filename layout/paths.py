@@ -41,6 +41,7 @@ class Drawing:
     """flattened metal of one cell, its metal-only connectivity and its device terminals"""
 
     def __init__(self, path):
+        self.path = path
         self.layout = db.Layout()
         self.layout.read(path)
         self.top = self.layout.top_cell()
