@@ -223,6 +223,31 @@ Noise off typical
 
 The noise at 10 kHz is 283.9 nV/√Hz at tt, 376.7 at sf and 246.3 at fs (noise bench at tt, 27 °C and 1.8 V, and one-off copies of its deck with the sf and fs model files). Q1's flicker noise alone gives 160, 257 and 112 nV/√Hz at vref at the three. The transfer from a current injected at va to vref at 10 kHz is 24.7 kΩ at all three (the same copies, with an AC current source at va), so the difference is in Q1's own noise. The kit's model card gives the pnp_05v5 a forward beta of 16.603 × dkbfpp5x × sw_nw_rs_mult^0.95, and sw_nw_rs_mult, the n-well sheet-resistance multiplier, comes from the FET corner's parameter file: 1.0 at tt, 0.42 at sf and 1.9 at fs. Beta is therefore about 18.7 at tt, 8.2 at sf and 34.5 at fs, and the base current at 10 µA is 2.3 times the typical one at sf and 0.54 times at fs. With af = 1.3 the flicker current density goes as the base current to the power 0.65, a ratio of 1.71 at sf and 0.67 at fs against the measured 1.60 and 0.70. The PNP's beta follows the MOS corner through the n-well, so the PNP noise does too. ``make crossings`` now prints the noise at every crossing. The noise row stays at typical, and the filter of the next revision takes the density at every crossing down by about three.
 
+Substrate ties of the PNP array
+-------------------------------
+
+The PNP array's collector ring had no metal path to vss. Magic takes the substrate as one node, so LVS matched, but a metal-only connectivity pass (layout/paths.py on the drawing of 528ad53) found the ring, with the bases tied to it, as a net of its own from (105.2, 150.5) to (147.4, 185.9) µm, and the 30.6 µA of the three PNPs returned through some 70 µm of substrate. Every cell edge of the array now carries li that joins both collectors and an mcon column up to a met1 grid, the vss pin sits on the array's ring as the star point, and a met2 strap 8 µm wide ties that ring to the resistor field's ring. The same pass at c7f4ff6 finds all 35 collectors and every substrate tap on the vss pin's net, 0.74 Ω from Q1 to Q3's collectors together to the pin, and bases 26, 23 and 21 µV above it (Q1, Q2, Q3 at their own currents). Li alone, without the grid, left them 0.46 to 0.56 mV above it.
+
+Sensing of the ΔVBE loop
+------------------------
+
+The OTA sensed va at RD1's pad and vb just above R1's top pad, so Q1's 10 µA crossed 21.1 Ω and R2's current 8.4 Ω of metal that the OTA also saw, and single cuts at the pads and on e2 and e3 put 36.9 Ω in series with R1 and 205.8 Ω with R2 (layout/paths.py on the drawing of 528ad53). va, vb and vref are now sensed by wires that leave Q1's emitter and the top pads of R1 and R2 on their own stacks and meet the current only in the pad's own met1. Every resistor pad has via arrays, e2 is 6 µm of met3 and the Q2 ring is doubled on met3, and e3 is 1 µm of met3. At c7f4ff6 the shared resistance is 0.33 Ω on va, 0.13 Ω on vb and 0.13 Ω on vref, and R1 and R2 carry 993 and 892 ppm of series metal. The script estimates the metal's whole effect on VREF at +19 µV at 10 µA. The extracted netlist holds capacitance only, so VREF at tt (1.22362 V) and the box coefficient (18.18 ppm/°C) did not move in the vref and tc benches.
+
+Placement of Q3 and the MIM
+---------------------------
+
+Q3 stood in the column next to the Q2 block, so three of its neighbours were Q2 units, and the lowest MIM row overhung four PNP dummies. The array is now 7 × 5 cells with Q3 two columns beyond the block and dummies on all eight of its sides, and it sits above the MIMs: its ring starts at y 155.5 µm and their met3 ends at 154.4 µm. The core grows from 27,459 to 29,488 µm² (154.1 × 191.3 µm, make layout at c7f4ff6).
+
+Metal over matched resistors
+----------------------------
+
+Four met2 bridges between R2's rows and the e3 route crossed eight R2 bodies, and the vb route's met4 crossed twenty RD bodies. R2 now runs down and up the columns beside R1, so its units join by met1 risers as R1's do and all four chain ends sit on the top row. The long routes enter the field over R2's top heads and the middle tap strip. No met2, met3, met4 or MIM lies over any resistor body. Each unit's own head pad overlaps its body's end by 0.05 µm alike.
+
+Metal left over matched devices
+-------------------------------
+
+Three crossings stay in the drawing. The e2 ring on met3 lies over the emitters of the eight Q2 units alike, except the unit where the lead-out leaves, because moving the lead-out to a path over dummies only would cost a row of the array. The met3 drops from the M1 and M2 drain buses cross one M1 finger of the lower row, and the vg links on met3 cross one B and two C fingers, because rerouting them needs the drain buses drawn again. The vref drop lies over a dummy finger only. R1 and R2 carry 993 and 892 ppm of series metal, a difference of 99 ppm that moves VREF by about -47 µV (layout/paths.py at c7f4ff6). Exact balance would need e3 narrowed from 1 µm back to about 0.6 µm, and e3 stays at 1 µm, as case R10 of the design review asks.
+
 Rows left out of reach
 ----------------------
 
