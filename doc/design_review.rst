@@ -215,3 +215,53 @@ The second check was of the drain resistors.
      - minor
      - Narrow units add about 800 µm² of poly in all. Placing them is part of the layout.
      - Area printed with the layout.
+
+Review of the drawn core
+------------------------
+
+The landed design was cloned afresh and run with an empty HOME, the drawn GDS was read, and held-out start-up and stress cases were run at crossings outside CI. Each case below is mended at its cause, except where the fix column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - R8
+     - On a machine whose python3 is the distribution's own (Debian, Python 3.13), ``make deps`` stops with "externally-managed-environment", so neither ``make typical`` nor ``make test`` runs.
+     - serious
+     - The Makefile makes a virtual environment under ``build/venv`` from ``requirements.txt`` with the system python3 and puts it first on PATH for every target. ``.ci/run`` installs the distribution's venv package where ``ensurepip`` or ``venv`` is missing.
+     - ``.ci/run`` and ``make typical`` from a clean clone with ``/usr/bin`` first on PATH and an empty HOME (R8_RUN).
+   * - R9
+     - The PNP array's collector ring, with the bases tied to it, has no metal path to vss. Magic takes the substrate as one node, so LVS matches.
+     - serious
+     - A collector grid in li and met1 at every cell edge of the array, the vss pin on the array's ring as the star point, and an 8 µm met2 strap to the resistor field's ring.
+     - ``layout/paths.py``, run by ``make layout``, finds all 35 collectors on the vss pin's net and fails when the ring or a path is missing. Design notes, "Substrate ties of the PNP array".
+   * - R10
+     - va and vb are sensed through about 21 Ω and 8 Ω of metal that carry the branch currents, with single-cut vias at the resistor pads and about 37 Ω of e2 and pads in series with R1 (estimate -1.8 mV at VREF).
+     - serious
+     - va, vb and vref are sensed by wires of their own from Q1's emitter and the top pads of R1 and R2. Via arrays at every resistor pad, e2 6 µm and e3 1 µm of met3. The shared resistance is 0.33, 0.13 and 0.13 Ω.
+     - ``layout/paths.py`` prints each path's series resistance with the layout. Design notes, "Sensing of the ΔVBE loop" and "Metal left over matched devices".
+   * - R10'
+     - Q3 has three Q2 units among its neighbours, the MIM overhangs four PNP dummies, and met2, met3 and met4 cross R2 and RD bodies.
+     - minor
+     - A 7 × 5 array with dummies on all eight sides of Q3 and no MIM over it. R2 runs in columns, and no metal above met1 crosses a resistor body. The e2 ring over Q2's emitters and two met3 crossings of mirror fingers stay, with their reasons in the design notes.
+     - ``signoff run signoff/bgr_core.toml`` (DRC, LVS, fault ``r1_unit_shorted``) and every extracted row in CI.
+   * - R11
+     - At fs, 125 °C, 1.62 V, passives high, with 10 pF more on vref, a 10 ns collapse of the supply held 50 µs leaves startup_ref released and VREF at 64 % 20 µs after the return.
+     - serious
+     - R11_FIX
+     - Row ``startup_collapse`` (10 ns fall, 20 and 100 µs off, 0 and 10 pF more on vref) at every corner and every crossing.
+   * - R12
+     - Row D9 above still called ``psrr_hot_low`` unmet.
+     - minor
+     - D9 names the run that closed it.
+     - Row ``psrr_hot_low`` at ss and ff.
+   * - R13
+     - The noise at 10 kHz is 283.9 nV/√Hz at tt but 376.7 at sf and up to 403.3 at the crossings, with Q1's flicker share moving with the MOS corner.
+     - serious
+     - The cause is written down (design notes, "Noise off typical"): the kit scales the PNP's beta with the n-well sheet resistance of the FET corner. The filtered output of the next revision brings the noise down at every crossing. No change here raises the noise at tt.
+     - ``make crossings`` prints the noise at 10 kHz at every crossing; row ``noise`` at tt.
