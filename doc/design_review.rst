@@ -265,3 +265,38 @@ The landed design was cloned afresh and run with an empty HOME, the drawn GDS wa
      - serious
      - The cause is written down (design notes, "Noise off typical"): the kit scales the PNP's beta with the n-well sheet resistance of the FET corner. The filtered output of the next revision brings the noise down at every crossing. No change here raises the noise at tt.
      - ``make crossings`` prints the noise at 10 kHz at every crossing; row ``noise`` at tt.
+
+Review of the power-down revision
+---------------------------------
+
+The plan's power-down devices, the cascoded bias outputs and the start-up after a fast collapse were checked by a reviewer given only the specification and the changed plan. The reviewer ran short ngspice decks on the kit's models with a behavioural stand-in for ptat_ref's amplifier, which the plan does not describe. The mended startup_ref and the OTA's nodes during en edges were not checked, for the same reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - P1
+     - With the units left about 0.2 V, a W 8 L 1 lvt cascode gets 0.12 V of the 0.32 V stack at 1.3 V held, 1.62 V and 125 °C, and the output moves 3.7 to 5.4 % at every process there, while the three corners pass.
+     - medium
+     - P1_FIX
+     - Row ``iout_compliance`` at every corner, and the ``compliance`` bench at every crossing in the crossing run, which includes 1.62 V and 125 °C at every process.
+   * - P2
+     - With en low the outputs leak 27 nA (ff) to 61 nA (fs) each at 125 °C and 1.98 V, because the units and the lvt cascode sit at zero VGS. pd_iout is judged at tt only, where the leak is 14 pA.
+     - low
+     - None in this revision. A standard-threshold cascode or series switch would take headroom from the 0.32 V that compliance leaves at 1.3 V. The datasheet gives the hot leakage.
+     - Row ``pd_iout`` at tt; ``pd_iout_na`` printed by the powerdown bench at ff.
+   * - P3
+     - en has no defined threshold or default, and each block gates its power-down devices from the pin. At ff, 125 °C, 1.98 V with en at 0.85 V the en inverters draw 11 µA and the pull-ups fight the loops; at ss, -40 °C, 1.62 V with en at 0.635 V the reference runs while the vref pull-down sinks 3 µA (VREF about 0.15 V low, estimated).
+     - medium
+     - None in this revision: en is a plain CMOS input, to be driven rail to rail from the vdd domain and never left floating, as the datasheet's pin table says. A Schmitt buffer that drives every power-down device from one restored signal can come with the drawing of the start-up blocks.
+     - Not tested. The enable benches drive en with 10 ns edges from a 1 kΩ source.
+   * - P4
+     - The cascodes hold the output units near 0.2 V of VSD while the loop's branch units see about 1.1 V, so iout at 27 °C falls by about 5 %, ptat_ratio rises toward 1.65 and bias_line loses its self-cancellation (0.71 to 2.08 % at fs, 125 °C).
+     - low
+     - P4_FIX
+     - Rows ``iout_typ``, ``iout``, ``ptat_ratio`` and ``bias_line`` at the corners, and tc and bias at every crossing.
