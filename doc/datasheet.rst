@@ -40,6 +40,10 @@ Pins
      - ground
      - Ground of every block, the body of every NMOS and resistor, and the collector of every PNP.
      - Must be the substrate potential, because the PNP collectors are the p-substrate.
+   * - ``en``
+     - input
+     - Enable, a 1.8 V CMOS input. High runs the reference. Low turns every branch off, pulls ``vref`` to ``vss`` and leaves ``iout0`` to ``iout3`` at high impedance.
+     - Must be driven rail to rail by a CMOS output of the ``vdd`` domain, with edges of 1 µs or less, and never left floating. Tie it to ``vdd`` where power-down is not used. The input has no hysteresis, and between the rails its inverters draw crossbar current.
    * - ``vref``
      - output
      - Reference voltage, 1.2236 V at typical.
