@@ -8,7 +8,7 @@ vhref href 0 1.2
 xreference_amp vdd 0 na nb nt pg_drive ptat_ref_amp
 vpg_probe pg_drive pg dc 0 ac 0
 ipg_probe 0 pg dc 0 ac 0
-xreference_cell vdd 0 pg na nb nt iota isu iout0 iout1 iout2 iout3 ptat_ref_cell
+xreference_cell vdd 0 pg na nb nt vc iota isu iout0 iout1 iout2 iout3 ptat_ref_cell
 xreference_start vdd 0 en pg startup_ref
 xamplifier vdd 0 vb va vg_drive iota ota
 vvg_probe vg_drive vg dc 0 ac 0

@@ -47,7 +47,7 @@ foreach device xmp1 xmp2
   echo "sat_{$device}_mv = $&margin"
   let ptat_margin_mv = min(ptat_margin_mv, margin)
 end
-foreach device xmpa0 xmpa1 xmpb0 xmpb1 xmpt xmota0 xmsu
+foreach device xmpa0 xmpa1 xmpb0 xmpb1 xmpt xmota0 xmsu xmvc
   let margin = (abs(@m.xdut.xcell.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcell.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
   echo "sat_{$device}_mv = $&margin"
   let ptat_margin_mv = min(ptat_margin_mv, margin)
@@ -57,6 +57,14 @@ foreach output xmo0 xmo1 xmo2 xmo3
   echo "sat_{$output}_mv = $&margin"
   let ptat_margin_mv = min(ptat_margin_mv, margin)
 end
+foreach output xmo0 xmo1 xmo2 xmo3
+  let margin = (abs(@m.xdut.xcell.{$output}.xmc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcell.{$output}.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+  echo "sat_{$output}_cascode_mv = $&margin"
+  let ptat_margin_mv = min(ptat_margin_mv, margin)
+end
+let margin = (@m.xdut.xcell.xmvs.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcell.xmvs.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+echo "sat_xmvs_mv = $&margin"
+let ptat_margin_mv = min(ptat_margin_mv, margin)
 echo "ptat_margin_mv = $&ptat_margin_mv"
 .endc
 .end

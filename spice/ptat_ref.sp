@@ -41,21 +41,27 @@ cw_n8 n8 vss 2f
 cw_n9 n9 vss 2f
 .ends ptat_ref_r10
 
-.subckt ptat_ref_output out pg vdd
+.subckt ptat_ref_output out pg vc vdd vss
 * ten mirror units, 10 ua at 27 c
-xm0 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm1 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm3 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm4 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm5 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm6 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm7 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm8 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm9 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm0 mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8.1 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78  $ w 8.1 against the branch units' 8, because the cascode holds vsd near 0.37 v at tt where the branch units see about 1.07 v; keeps iout at 9.89 ua
+xm1 mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8.1 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
+xm2 mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8.1 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
+xm3 mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8.1 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
+xm4 mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8.1 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
+xm5 mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8.1 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
+xm6 mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8.1 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
+xm7 mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8.1 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
+xm8 mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8.1 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
+xm9 mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8.1 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
+
+* cascode
+xmc out vc mid vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ weak inversion at 10 ua, so its vsdsat fits beside the units in the 0.32 v left at 1.3 v and 1.62 v
+
+* wire loads
+cw_mid mid vss 5f
 .ends ptat_ref_output
 
-.subckt ptat_ref_cell vdd vss pg na nb nt iota isu iout0 iout1 iout2 iout3
+.subckt ptat_ref_cell vdd vss pg na nb nt vc iota isu iout0 iout1 iout2 iout3
 * branch sources, 2 ua each
 xmpa0 na pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit of every mirror, 32 um2 for matching, vdsat near 0.15 v
 xmpa1 na pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -84,16 +90,20 @@ xqb7 vss vss ne sky130_fd_pr__pnp_05v5_W3p40L3p40
 xmpt nt pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one unit, 1 ua, so the loop regenerates quickly once the start-up circuit lets go
 
 * outputs
-xmo0 iout0 pg vdd ptat_ref_output
-xmo1 iout1 pg vdd ptat_ref_output
-xmo2 iout2 pg vdd ptat_ref_output
-xmo3 iout3 pg vdd ptat_ref_output
+xmo0 iout0 pg vc vdd vss ptat_ref_output
+xmo1 iout1 pg vc vdd vss ptat_ref_output
+xmo2 iout2 pg vc vdd vss ptat_ref_output
+xmo3 iout3 pg vc vdd vss ptat_ref_output
 xmota0 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmota1 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmota2 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmota3 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmota4 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmsu isu pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* cascode bias from a copy of the amplifier's tail current, so no loop of its own
+xmvc vc vc vdd vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ strong inversion at 1 ua; its vsg less the cascode's leaves the units 0.26 v at ss, -40 c and 0.53 v at ff, 125 c
+xmvs vc nt vss vss sky130_fd_pr__nfet_01v8 l=4 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ copy of the tail diode, 1 ua
 
 * compensation
 xcc vdd pg sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ about 0.8 pf, the mirror gates add some 6.5 pf more
@@ -104,6 +114,7 @@ cw_na na vss 10f
 cw_nb nb vss 10f
 cw_ne ne vss 20f
 cw_nt nt vss 5f
+cw_vc vc vss 20f
 cw_nr1 nr1 vss 2f
 cw_nr2 nr2 vss 2f
 cw_nr3 nr3 vss 2f
@@ -112,10 +123,13 @@ cw_nr4 nr4 vss 2f
 
 .subckt ptat_ref vdd vss en pg na iota isu iout0 iout1 iout2 iout3
 xamp vdd vss na nb nt pg ptat_ref_amp
-xcell vdd vss pg na nb nt iota isu iout0 iout1 iout2 iout3 ptat_ref_cell
+xcell vdd vss pg na nb nt vc iota isu iout0 iout1 iout2 iout3 ptat_ref_cell
 
 * power-down, pg to vdd turns every mirror and the amplifier's tail off
 xmoff pg en vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* vc to vdd turns the output cascodes off, so the bias outputs float
+xmoff_vc vc en vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * iota to vss with en low, because the ota's bias diode otherwise floats up on the mirrors'
 * leakage and lets the ota's wide lvt tail draw some 3 ua at ff, 125 c
