@@ -43,7 +43,7 @@ cw_n9 n9 vss 2f
 
 .subckt ptat_ref_output out pg vc vdd vss
 * ten mirror units, 10 ua at 27 c
-xm0 mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8.1 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78  $ w 8.1 against the branch units' 8, because the cascode holds vsd near 0.37 v at tt where the branch units see about 1.07 v; keeps iout at 9.89 ua
+xm0 mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8.1 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78  $ w 8.1 makes up for the 0.37 v vsd that the cascode leaves at tt, against 1.07 v in the branch units
 xm1 mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8.1 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
 xm2 mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8.1 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
 xm3 mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8.1 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
@@ -55,7 +55,7 @@ xm8 mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8.1 nf=1 ad=2.349 as=2.349 
 xm9 mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8.1 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
 
 * cascode
-xmc out vc mid vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ weak inversion at 10 ua, so its vsdsat fits beside the units in the 0.32 v left at 1.3 v and 1.62 v
+xmc out vc mid vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide for weak inversion and a small vsdsat at 10 ua, l 1 for gain
 
 * wire loads
 cw_mid mid vss 5f
@@ -102,7 +102,7 @@ xmota4 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 
 xmsu isu pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode bias from a copy of the amplifier's tail current, so no loop of its own
-xmvc vc vc vdd vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ strong inversion at 1 ua; its vsg less the cascode's leaves the units 0.26 v at ss, -40 c and 0.53 v at ff, 125 c
+xmvc vc vc vdd vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ strong inversion at 1 ua, so vc leaves the units 0.26 v at ss and -40 c, 0.53 v at ff and 125 c
 xmvs vc nt vss vss sky130_fd_pr__nfet_01v8 l=4 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ copy of the tail diode, 1 ua
 
 * compensation
@@ -129,7 +129,7 @@ xcell vdd vss pg na nb nt vc iota isu iout0 iout1 iout2 iout3 ptat_ref_cell
 xmoff pg en vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vc to vdd turns the output cascodes off, so the bias outputs float
-xmoff_vc vc en vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff_vc vc en vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, only the cascode gates hang on it
 
 * iota to vss with en low, because the ota's bias diode otherwise floats up on the mirrors'
 * leakage and lets the ota's wide lvt tail draw some 3 ua at ff, 125 c
