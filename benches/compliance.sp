@@ -21,8 +21,15 @@ end
 foreach output 0 1 2 3
   dc vhold$output -1.2 0.1 50m
   let held = v(iout$output)
-  if length(held) < 27
+  let held_span = vecmax(held) - vecmin(held)
+  if length(held) <> 27
     echo "sweep of iout$output stopped early"
+    quit 1
+  end
+
+  * a sweep that failed to start leaves the last plot current, where this output sits at 1.2 V
+  if held_span < 1.29
+    echo "sweep of iout$output did not move it"
     quit 1
   end
   let deviation_pct = 100*abs(i(vhold$output) - op1.iout_op[$output])/op1.iout_op[$output]
@@ -42,7 +49,7 @@ foreach output 0 1 2 3
     let fine_stop = fine_start + 0.05
     dc vhold$output $&fine_start $&fine_stop 5m
     let fine_held = v(iout$output)
-    if length(fine_held) < 11
+    if length(fine_held) <> 11
       echo "fine sweep of iout$output stopped early"
       quit 1
     end
