@@ -15,9 +15,9 @@ if vecmin(iout_op) < 1e-6
   quit 1
 end
 
-* each output alone from 0 V to 1.3 V in 50 mV steps, the others held at 1.2 V; the hold
-* source sits on href, so its own value is the held voltage less 1.2 V. every point of the
-* sweep needs gmin stepping in the OTA, which sets the coarse step
+* each output alone from 0 V to 1.3 V in 50 mV steps, the others held at 1.2 V. the hold
+* source sits on href, so its own value is the held voltage less 1.2 V. the step is coarse
+* because every point needs gmin stepping in the OTA
 foreach output 0 1 2 3
   dc vhold$output -1.2 0.1 50m
   let held = v(iout$output)
