@@ -223,6 +223,23 @@ Noise off typical
 
 The noise at 10 kHz is 283.9 nV/√Hz at tt, 376.7 at sf and 246.3 at fs (noise bench at tt, 27 °C and 1.8 V, and one-off copies of its deck with the sf and fs model files). Q1's flicker noise alone gives 160, 257 and 112 nV/√Hz at vref at the three. The transfer from a current injected at va to vref at 10 kHz is 24.7 kΩ at all three (the same copies, with an AC current source at va), so the difference is in Q1's own noise. The kit's model card gives the pnp_05v5 a forward beta of 16.603 × dkbfpp5x × sw_nw_rs_mult^0.95, and sw_nw_rs_mult, the n-well sheet-resistance multiplier, comes from the FET corner's parameter file: 1.0 at tt, 0.42 at sf and 1.9 at fs. Beta is therefore about 18.7 at tt, 8.2 at sf and 34.5 at fs, and the base current at 10 µA is 2.3 times the typical one at sf and 0.54 times at fs. With af = 1.3 the flicker current density goes as the base current to the power 0.65, a ratio of 1.71 at sf and 0.67 at fs against the measured 1.60 and 0.70. The PNP's beta follows the MOS corner through the n-well, so the PNP noise does too. ``make crossings`` now prints the noise at every crossing. The noise row stays at typical, and the filter of the next revision takes the density at every crossing down by about three.
 
+Bias output compliance
+----------------------
+
+The uncascoded output mirrors (ten pfet_01v8_lvt units of W 8 L 4 on pg) give each bias output about 2.7 MΩ. Held from 0.4 to 1.3 V against its value at 1.2 V, an output moved by 2.98 % at tt (compliance bench, tt), with 3 % first left at 0.40 V, and by 4.45 % at ss (compliance bench, ss), where it left 3 % below 0.68 V. Each output now has a pfet_01v8_lvt cascode (W 40 L 1) between its units and the pin. Its gate vc comes from a diode-connected pfet_01v8_lvt (W 3 L 20) fed by an nfet_01v8 copy (W 16 L 4) of the amplifier's tail diode, so vc adds no loop of its own. With en low a pfet_01v8 on en puts vc at vdd, and the outputs float. The compliance bench now reads 0.095 % at tt, 0.213 % at ss and 0.056 % at ff, and every output stays within 3 % down to 0 V. The worst crossing is fs at 125 °C and 1.62 V with 1.760 %, because the cascode is in triode there at 1.2 V held. The bias branch costs 1.03 µA at tt (idd bench, 143.09 to 144.12 µA).
+
+Mirror ratio under the cascode
+------------------------------
+
+The cascode holds the output units at a VSD near 0.37 V at tt, against about 1.07 V in the loop's branch units. With the units kept at W 8, the outputs read 9.7676 µA against 9.8898 µA before (vref bench at tt, rerun from its run folder with the units at W 8), 1.24 % low. The output units are W 8.1, which gives 9.8909 µA (vref bench, tt). The units' VSD rises from 0.26 V at ss, -40 °C to 0.53 V at ff, 125 °C, so the residual error follows temperature, and ptat_ratio moved from 1.582 to 1.607 (tc bench, tt).
+
+The fixed VSD also ends a cancellation on supply. The branch units' VSD follows vdd, and it used to be matched by the outputs' own. Now it reaches the outputs alone, and bias_line rose from 0.39 to 0.94 % at tt and from 0.31 to 1.60 % at ss (bias bench). At ff it fell from 0.65 to 0.43 %.
+
+Compliance bench run time
+-------------------------
+
+In the whole reference, every point of a DC sweep needs dynamic gmin stepping. The first compliance bench swept each output from 0 to 1.3 V in 10 mV steps and took about 9 minutes at tt on the design before the change (compliance bench, tt). The stepping comes from the OTA under the hs compatibility mode that the simulator's start-up file selects. The OTA alone with fixed inputs needed 12 gmin steps in 12 points with the mode and 2 without it, while the PTAT reference and the bandgap core alone needed none. A schematic deck of the whole reference needed 20 in 20 points with the mode and 2 without it. The bench therefore sweeps in 50 mV steps and refines in 5 mV steps only across the step where an output leaves 3 %. With the cascoded outputs it takes 3.5 minutes at tt, 3.4 at ss and 1.5 at ff.
+
 Substrate ties of the PNP array
 -------------------------------
 

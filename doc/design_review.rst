@@ -283,7 +283,7 @@ The plan's power-down devices, the cascoded bias outputs and the start-up after 
    * - P1
      - With the units left about 0.2 V, a W 8 L 1 lvt cascode gets 0.12 V of the 0.32 V stack at 1.3 V held, 1.62 V and 125 °C, and the output moves 3.7 to 5.4 % at every process there, while the three corners pass.
      - medium
-     - P1_FIX
+     - Each output has a pfet_01v8_lvt cascode of W 40 L 1, in weak inversion at 10 µA, with its gate from a pfet_01v8_lvt diode of W 3 L 20 fed by a copy of the amplifier's tail diode. The worst case found is 1.76 % at fs, 125 °C, 1.62 V, passives low (compliance bench on a copy of its tt deck with the crossing's model files).
      - Row ``iout_compliance`` at every corner, and the ``compliance`` bench at every crossing in the crossing run, which includes 1.62 V and 125 °C at every process.
    * - P2
      - With en low the outputs leak 27 nA (ff) to 61 nA (fs) each at 125 °C and 1.98 V, because the units and the lvt cascode sit at zero VGS. pd_iout is judged at tt only, where the leak is 14 pA.
@@ -298,5 +298,5 @@ The plan's power-down devices, the cascoded bias outputs and the start-up after 
    * - P4
      - The cascodes hold the output units near 0.2 V of VSD while the loop's branch units see about 1.1 V, so iout at 27 °C falls by about 5 %, ptat_ratio rises toward 1.65 and bias_line loses its self-cancellation (0.71 to 2.08 % at fs, 125 °C).
      - low
-     - P4_FIX
+     - The output units are W 8.1 against the branch units' W 8, which brings iout at tt back to 9.8909 µA. ptat_ratio moved from 1.582 to 1.607 and bias_line rose to 0.94 % at tt and 1.60 % at ss (tc and bias benches), inside their rows. Cascoding the branches would restore the cancellation and is left out, to keep ptat_ref's loop and start-up as they are.
      - Rows ``iout_typ``, ``iout``, ``ptat_ratio`` and ``bias_line`` at the corners, and tc and bias at every crossing.
