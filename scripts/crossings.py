@@ -21,7 +21,7 @@ OUT = Path("build/crossings")
 REPORT = Path("doc/crossings.rst")
 
 BENCHES = ["vref", "tc", "psrr", "noise", "startup", "startup_slow", "startup_cycle", "enable",
-           "enable_pulse", "loop", "bias", "ota_cm", "ota_ac", "ptat_block"]
+           "enable_pulse", "loop", "bias", "compliance", "ota_cm", "ota_ac", "ptat_block"]
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 TEMPERATURES = [-40, 125]
 SUPPLIES = [1.62, 1.98]
