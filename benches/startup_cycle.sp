@@ -1,7 +1,7 @@
 lanrefbias recovery from a supply dip
 .include fixture.sp
-.param extra_load=0 dip=0
-vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd} 80u {vdd} 81u {dip} 181u {dip} 191u {vdd})
+.param extra_load=0 dip=0 fall=1u off=100u
+vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd} 80u {vdd} {80u + fall} {dip} {80u + fall + off} {dip} {90u + fall + off} {vdd})
 xdut vdd 0 en vref iout0 iout1 iout2 iout3 lanrefbias
 ehref href 0 vdd 0 {1.2/vdd}
 
@@ -14,6 +14,11 @@ eextra_bottom extra_bottom 0 vref 0 {1 - extra_load}
 * in the hold sources' currents after a fast edge
 .options method=gear
 
+* event times for the control block; the late values are the transient's last sample,
+* because a measure at its stop time can fall just outside it once the time is computed
+.csparam dip_end={80u + fall + off}
+.csparam judged={110u + fall + off}
+
 .control
 op
 let vref_final = v(vref)
@@ -22,18 +27,20 @@ foreach output 0 1 2 3
   let iout_final[$output] = i(vhold$output)
 end
 
-* up for 70 us, down to the dip level for 100 us, back in 10 us, judged 20 us later
-tran 20n 211u uic
+* up for 70 us, down to the dip level in fall and held for off, back in 10 us, judged 20 us later
+tran 20n $&judged uic
 meas tran vref_before find v(vref) at=80u
 let before_err_pct = 100*abs(vref_before - op1.vref_final)/op1.vref_final
 echo "before_err_pct = $&before_err_pct"
-meas tran vref_dip find v(vref) at=181u
+meas tran vref_dip find v(vref) at=$&dip_end
 echo "vref_dip_v = $&vref_dip"
-meas tran vref_late find v(vref) at=211u
+let last = length(time) - 1
+let vref_late = v(vref)[last]
+echo "vref_late_v = $&vref_late"
 let err_pct = 100*abs(vref_late - op1.vref_final)/op1.vref_final
 echo "err_pct = $&err_pct"
 foreach output 0 1 2 3
-  meas tran iout_late find i(vhold$output) at=211u
+  let iout_late = i(vhold$output)[last]
   let err_pct = 100*abs(iout_late - op1.iout_final[$output])/op1.iout_final[$output]
   echo "err_pct = $&err_pct"
 end
