@@ -40,5 +40,15 @@ foreach output 0 1 2 3
   let err_pct = 100*abs(iout_late - op1.iout_final[$output])/op1.iout_final[$output]
   echo "err_pct = $&err_pct"
 end
+
+* start-up time, from en's rise to the last time point outside 1 % of the final value
+let outside = abs(v(vref) - op1.vref_final) gt 0.01*op1.vref_final
+let settle_us = (vecmax(time*outside) - 30u)*1e6
+echo "vref_settle_us = $&settle_us"
+foreach output 0 1 2 3
+  let outside = abs(i(vhold$output) - op1.iout_final[$output]) gt 0.01*abs(op1.iout_final[$output])
+  let settle_us = (vecmax(time*outside) - 30u)*1e6
+  echo "iout_settle_us = $&settle_us"
+end
 .endc
 .end
