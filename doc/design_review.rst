@@ -59,7 +59,7 @@ First review
      - M3 has 0.385 V at 1.62 V, under twice its saturation voltage, and DC PSRR falls to 44 dB at L = 2 µm.
      - minor
      - M3's VSDsat at most 0.17 V at ss, -40 °C, L of at least 4 µm.
-     - ``vref`` bench, row ``m3_headroom`` at ss; psrr at ss. At 125 °C and 1.62 V, a crossing outside the corners, PSRR fell to 40 to 42 dB. Row ``psrr_hot_low`` has been met since the drain resistors of R3 (CI's sign-off run of this revision: PSRR_HOT_SS dB at ss and PSRR_HOT_FF dB at ff; crossing run: least CROSS_PSRR_HOT dB).
+     - ``vref`` bench, row ``m3_headroom`` at ss; psrr at ss. At 125 °C and 1.62 V, a crossing outside the corners, PSRR fell to 40 to 42 dB. Row ``psrr_hot_low`` has been met since the drain resistors of R3 (sign-off run of this revision on 2026-12-25: 59.0 dB at ss and 61.8 dB at ff; crossing run: least CROSS_PSRR_HOT dB).
    * - D10
      - A slip that mirrors VREF/R3 gives currents inside every iout window.
      - minor
@@ -253,7 +253,7 @@ The landed design was cloned afresh and run with an empty HOME, the drawn GDS wa
    * - R11
      - At fs, 125 °C, 1.62 V, passives high, with 10 pF more on vref, a 10 ns collapse of the supply held 50 µs leaves startup_ref released and VREF at 64 % 20 µs after the return.
      - serious
-     - R11_FIX
+     - startup_ref senses a replica of a quarter mirror unit against a floor of seven series pfet_01v8 and eight held-off replicas, so the pull-down on pg is engaged by default and lets go only above the mirrors' own leakage. The case gives 7.5e-8 % instead of 61.4 %. Design notes, "PTAT reference start-up after a fast collapse".
      - Row ``startup_collapse`` (10 ns fall, 20 and 100 µs off, 0 and 10 pF more on vref) at every corner and every crossing.
    * - R12
      - Row D9 above still called ``psrr_hot_low`` unmet.
