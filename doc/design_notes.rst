@@ -270,7 +270,7 @@ PTAT reference start-up after a fast collapse
 
 startup_ref sensed ptat_ref's current with three replicas of a mirror unit (pfet_01v8_lvt, W 8 L 4) on pg, loaded by twelve nfet_01v8 of L 20 in series, and an inverter turned the pull-down on pg on while the replicas carried less than that sink. In case R11 of the design review (fs, 125 °C, 1.62 V, passives high, 10 pF more on vref, the supply falling to 0 V in 10 ns, 50 µs off and back in 10 µs), Cc and ptat_ref's capacitor drive vg and pg below vss during the fall, and after the return pg sits about 50 mV under vdd. At fs and 125 °C the three lvt replicas carry 146 nA at that VSG (65 nA at zero VSG) against 121 nA in the nfet chain, whose current falls when hot, so the sense node rose to 1.53 V and read a stalled loop as running (operating points of the old sense devices alone, fs models, 125 °C, 1.62 V). The review saw the pull-down stay off for 17 µs. VREF was 0.4708 V 20 µs after the return (61.4 %, startup_cycle deck with the case's parameters, commit 10b9e0f).
 
-The threshold now tracks the leakage that fooled it. One replica of a quarter of a unit (W 2 L 4) feeds an nfet diode, and two copies of that diode pull the node kick down. kick is pulled up by seven pfet_01v8 of W 0.5 L 20 in series with their gates on vss, about 88 nA at tt and nearly flat over temperature, and by eight replicas held off, whose leakage at zero VSG is four times the replica's own. While kick is high, an nfet of W 0.5 L 8 in series with a switch on en pulls pg down, so the pull-down is engaged by default and lets go only once the replica carries more than the floor and its own leakage together. Only wire capacitance sits on the sense nodes, so no stored charge holds a decision. The case above now gives 1.21894 V (7.5e-8 %). After release the circuit draws about 0.4 µA, and the supply current moved from 144.12 to 144.24 µA (idd bench, tt).
+The threshold now tracks the leakage that fooled it. One replica of a quarter of a unit (W 2 L 4) feeds an nfet diode, and two copies of that diode pull the node kick down. kick is pulled up by seven pfet_01v8 of W 0.5 L 20 in series with their gates on vss, about 88 nA at tt and nearly flat over temperature, and by eight replicas held off, whose leakage at zero VSG is four times the replica's own. While kick is high, an nfet of W 0.5 L 8 in series with a switch on en pulls pg down, so the pull-down is engaged by default and lets go only once the replica carries more than the floor and its own leakage together. No capacitor is placed on rd or kick. They carry only the devices' own load, about 0.1 pF of nfet gate on rd and the pull-down's gate and seventeen drains on kick, and the floor lifts kick again once the returning supply passes one pfet_01v8 threshold (design review, case Q3). The case above now gives 1.21894 V (7.5e-8 %). After release the circuit draws about 0.4 µA, and the supply current moved from 144.12 to 144.24 µA (idd bench, tt).
 
 The sign-off run of this revision (``signoff run signoff/lanrefbias.toml``, 2026-12-25, circuits of commit cb2ca3c) meets startup_collapse at every corner, worst 6.3e-8 % at ff with 10 pF more and 20 µs off, and startup_cycle, startup_slow, startup, en_startup and en_pulse with it. A copy of startup_ref with the enable switch's gate on vdd (fault startup_ref_sink_on) draws 8.16 µA with en low at tt and fails pd_idd.
 

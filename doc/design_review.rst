@@ -300,3 +300,33 @@ The plan's power-down devices, the cascoded bias outputs and the start-up after 
      - low
      - The output units are W 8.1 against the branch units' W 8, which brings iout at tt back to 9.8909 µA. ptat_ratio moved from 1.582 to 1.607 and bias_line rose to 0.94 % at tt and 1.60 % at ss (tc and bias benches), inside their rows. Cascoding the branches would restore the cancellation and is left out, to keep ptat_ref's loop and start-up as they are.
      - Rows ``iout_typ``, ``iout``, ``ptat_ratio`` and ``bias_line`` at the corners, and tc and bias at every crossing.
+
+Review of the revised startup_ref
+---------------------------------
+
+The revised startup_ref was checked by a reviewer given only the specification and the plan with the new circuit described in it. The reviewer ran block DC sweeps of the floor and the replica at the five processes, and transients of startup_ref with a stand-in for ptat_ref of the reviewer's own making, because the plan gives no sizes for ptat_ref's loop capacitor or amplifier. With that stand-in no case held ptat_ref off or released it early: a 10 ns collapse for 20 µs (ss, -40 °C and fs, 125 °C), a dip to 0.8 V (ss and ff), a 1 µs low pulse on en (ss and sf, -40 °C) and a 1 ms ramp (ss and fs) each recovered within 6 µs. Mismatch, the other crossings and 10 pF more on vref were not run by the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - Q1
+     - The release point was stated as 5 to 27 % of the loop's current. The floor goes as (vdd - |Vt|)² and the replica current falls when cold, so release is at 33 to 34 % at ff and fs, -40 °C, 1.98 V (169 and 173 nA against twice 0.254 µA) and 7.7 % at sf, -40 °C, 1.62 V, in block DC sweeps.
+     - low
+     - The device comment gives the reviewer's range. The release stays about 2.9 times below the running current, so the circuit is kept.
+     - Rows ``startup``, ``startup_slow``, ``startup_cycle`` and ``startup_collapse`` at every corner, and the start-up benches at every crossing in the crossing run. The release fraction itself is not printed by any bench.
+   * - Q2
+     - The plan's supply budget says the replica carries about 3 µA for good, against 0.31 µA in the circuit, and leaves out the floor's current, which flows for good once the mirrors hold kick low (88 nA at tt, 222 nA at fs, 125 °C, 1.98 V). The held-off replicas have no VSD while kick is high, so they add nothing in the wrong state.
+     - low
+     - None in the circuit. The floor and the replica are inside the idd row, which moved from 144.12 to 144.24 µA with this change. The held-off replicas act where it matters: while the mirrors pull kick down from vdd, their leakage grows with kick's VSD and raises the current that the replica must carry before kick falls, which is the case of a stalled loop with pg a few tens of millivolts under vdd when hot.
+     - Row ``idd`` at tt. Design notes, "PTAT reference start-up after a fast collapse".
+   * - Q3
+     - The plan said only wire capacitance sits on rd and kick. rd carries about 0.1 pF of nfet gate and kick a gate of 4 µm² and seventeen drains. The floor also has no current until vdd passes about 1.1 to 1.3 V, so at ss and sf, -40 °C, on a 10 µs ramp to 1.62 V with the loop held off, the pull-down reaches 1 µA only at 10.97 µs, 3.6 µs later than a start at 1.2 V would.
+     - low
+     - The design notes now say that no capacitor is placed on rd or kick and give the gate load. The start-up rows are met with the real ptat_ref at ss (``startup`` 1.5e-5 % on VREF and 8.2e-7 % on the outputs).
+     - Rows ``startup`` and ``bias_startup`` at every corner and the start-up benches at every crossing.
