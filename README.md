@@ -37,29 +37,37 @@ Resistors of R1 and R2 are res_high_po units of W 5.73 µm (about 537 Ω at tt a
 
 ## Results
 
-Two full runs give the figures below. The schematic columns come from one run of `make signoff` on 2026-12-25 at the commit that closed the corners on the schematic, with estimated wire loads on every block. The extracted columns come from one run of `make signoff` on 2026-12-25 with the circuits, benches and layouts of the commit that adds this table (the clean-clone CI run of the final commit gave the same figures), with `bgr_core` and `ota` simulated from the netlists that Magic extracts from their drawn layouts (capacitance only) and `ptat_ref`, `startup_ref` and `startup_core` still schematics. signoff marks the whole reference's rows "on the schematic" because those three blocks are not drawn. Corners: tt is 1.8 V and 27 °C, ss is 1.62 V and -40 °C with resistors and capacitors high, ff is 1.98 V and 125 °C with them low.
+The figures below come from one run of `signoff run signoff/lanrefbias.toml` on 2026-12-25 with the circuits, benches and layouts of commit cb2ca3c, with `bgr_core` and `ota` simulated from the netlists that Magic extracts from their drawn layouts (capacitance only) and `ptat_ref`, `startup_ref` and `startup_core` still schematics. signoff marks the whole reference's rows "on the schematic" because those three blocks are not drawn. Every row is judged with en high. Corners: tt is 1.8 V and 27 °C, ss is 1.62 V and -40 °C with resistors and capacitors high, ff is 1.98 V and 125 °C with them low. The figures before this revision's power-down devices, cascoded bias outputs and start-up circuit are in the git history of this file.
 
-| Row | Limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
-|---|---|---|---|---|---|---|---|
-| VREF (V) | 1.14 to 1.26 at tt, 1.10 to 1.30 | 1.2236 | 1.2236 | 1.2208 | 1.2208 | 1.2207 | 1.2207 |
-| each bias output held at 1.2 V (µA) | 8.5 to 11.5 at tt, 5.5 to 18 | 9.89 | 9.89 | 6.92 | 6.92 | 14.58 | 14.58 |
-| temperature coefficient, box, -40 to 125 °C (ppm/°C) | ≤ 50 (stretch 30) | 18.2 | 18.2 | 20.9 | 20.9 | 19.2 | 19.2 |
-| PSRR, worst from 1 Hz to 10 kHz (dB) | ≥ 45 | 67.6 | 67.5 | 59.1 | 58.9 | 67.3 | 67.3 |
-| PSRR at 125 °C and 1.62 V (dB) | ≥ 45 | | | 58.9 | 59.0 | 61.7 | 61.7 |
-| noise at 10 kHz (nV/√Hz) | ≤ 300 at tt (stretch 200) | 283.9 | 283.9 | | | | |
-| VREF sigma, 30 mismatch samples at 27 °C and at 125 °C (mV) | ≤ 16 | 4.54, 5.06 | 4.59, 5.03 | | | | |
-| bias output sigma/mean, 30 mismatch samples at 27 °C (%) | ≤ 3 | 2.13 to 2.39 | 2.13 to 2.39 | | | | |
-| bias output change over 1.62 to 1.98 V (%) | ≤ 3 | 0.39 | 0.39 | 0.31 | 0.31 | 0.65 | 0.65 |
-| VREF error 20 µs after a 10 µs ramp (%) | ≤ 1 | 6.3e-6 | 2.4e-6 | 6.8e-6 | 7.2e-6 | 1.8e-5 | 2.7e-5 |
-| bias output error 20 µs after the ramp (%) | ≤ 1 | 0.0011 | 0.0036 | 0.022 | 0.017 | 0.0016 | 0.0011 |
-| VREF and bias outputs 200 µs after a 1 ms ramp, 0 and 10 pF more on vref (%) | ≤ 1 | 6.3e-6 | 4.7e-6 | 6.8e-6 | 7.1e-6 | 1.8e-5 | 2.7e-5 |
-| the same 20 µs after a 100 µs drop to 0 V or 0.8 V (%) | ≤ 1 | 0.0020 | 0.0022 | 0.030 | 0.034 | 0.0014 | 0.0017 |
-| VREF error after the 10 µs ramp, worst of 30 mismatch samples (%) | ≤ 1 | | | 5.3e-5 | 5.4e-5 | | |
-| core start-up current into va in operation (nA) | ≤ 1 | 0.0011 | 0.0011 | 0.0008 | 0.0008 | 0.013 | 0.013 |
-| supply current, bias outputs excluded (µA) | ≤ 160 at tt | 143.1 | 143.1 | | | | |
-| phase margin, core loop and reference loop (°) | ≥ 45 | 56.7, 70.1 | 55.4, 70.1 | 62.0, 69.2 | 60.7, 69.2 | 50.6, 70.4 | 49.3, 70.4 |
-| OTA input pair VSD at 125 °C (mV) | ≥ 150 | 354 | 354 | 425 | 424 | 283 | 283 |
-| iout(125 °C)/iout(-40 °C) | 1.45 to 1.70 | 1.582 | 1.582 | 1.579 | 1.579 | 1.583 | 1.583 |
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| VREF (V) | 1.14 to 1.26 at tt, 1.10 to 1.30 | 1.2236 | 1.2208 | 1.2207 |
+| each bias output held at 1.2 V (µA) | 8.5 to 11.5 at tt, 5.5 to 18 | 9.891 | 6.895 | 14.635 |
+| temperature coefficient, box, -40 to 125 °C (ppm/°C) | ≤ 50 (stretch 30) | 18.2 | 20.9 | 19.2 |
+| PSRR, worst from 1 Hz to 10 kHz (dB) | ≥ 45 | 67.8 | 59.1 | 67.5 |
+| PSRR at 125 °C and 1.62 V (dB) | ≥ 45 | | 59.0 | 61.8 |
+| noise at 10 kHz (nV/√Hz) | ≤ 300 at tt (stretch 200) | 283.9 | | |
+| VREF sigma, 30 mismatch samples at 27 °C and at 125 °C (mV) | ≤ 16 | 3.71, 3.80 | | |
+| bias output sigma/mean, 30 mismatch samples at 27 °C (%) | ≤ 3 | 2.17 to 2.38 | | |
+| bias output change over 1.62 to 1.98 V (%) | ≤ 3 | 0.94 | 1.60 | 0.43 |
+| bias output change held from 0.4 to 1.3 V against 1.2 V (%) | ≤ 3 | 0.095 | 0.21 | 0.056 |
+| VREF error 20 µs after a 10 µs ramp (%) | ≤ 1 | 9.2e-6 | 1.5e-5 | 9.7e-6 |
+| bias output error 20 µs after the ramp (%) | ≤ 1 | 4.4e-6 | 8.2e-7 | 2.7e-5 |
+| VREF and bias outputs 200 µs after a 1 ms ramp, 0 and 10 pF more on vref (%) | ≤ 1 | 9.2e-6 | 1.5e-5 | 2.7e-5 |
+| the same 20 µs after a 100 µs drop to 0 V or 0.8 V (%) | ≤ 1 | 3.5e-8 | 6.8e-8 | 6.0e-8 |
+| the same 20 µs after a 10 ns collapse to 0 V for 20 or 100 µs (%) | ≤ 1 | 3.7e-8 | 3.9e-8 | 6.3e-8 |
+| the same 20 µs after en rises, supply steady (%) | ≤ 1 | 9.2e-6 | 1.5e-5 | 2.7e-5 |
+| the same 20 µs after a 1 µs low pulse on en (%) | ≤ 1 | 9.2e-6 | 1.5e-5 | 9.7e-6 |
+| VREF error after the 10 µs ramp, worst of 30 mismatch samples (%) | ≤ 1 | | 3.9e-5 | |
+| core start-up current into va in operation (nA) | ≤ 1 | 0.0011 | 0.0008 | 0.013 |
+| supply current, bias outputs excluded (µA) | ≤ 160 at tt | 144.2 | | |
+| supply current with en low (µA) | ≤ 0.1 at tt, ≤ 2 at ff | 0.0052 | | 1.82 |
+| each bias output with en low, held at 1.2 V (nA) | ≤ 1 at tt | 0.028 | | |
+| phase margin, core loop and reference loop (°) | ≥ 45 | 55.2, 69.1 | 60.6, 68.2 | 49.2, 69.5 |
+| OTA input pair VSD at 125 °C (mV) | ≥ 150 | 354 | 424 | 283 |
+| iout(125 °C)/iout(-40 °C) | 1.45 to 1.70 | 1.607 | 1.598 | 1.608 |
+
+The rows of supply current with en low, bias outputs with en low, en start-up, en pulse, the 10 ns collapse and the 0.4 to 1.3 V compliance are the project's own; the others are the specification's. The same run caught the four planted faults of the whole reference: the OTA's inputs swapped (vref 0.092 V at ff), the core injector disabled (startup 89.5 % at ss), R1 with nine units (vref_typ 1.2808 V) and startup_ref's pull-down left enabled with en low (pd_idd 8.16 µA at tt). It left the model row unmeasured, because it was started without the project's virtual environment on PATH, so the model bench could not import scipy; the model's figures below come from MODEL_RUN.
 
 The drawn blocks' own configurations (`signoff/bgr_core.toml` and `signoff/ota.toml`, in the same run) pass DRC in the PDK's KLayout deck and in Magic's full rules, match in LVS, and meet their block rows on the extracted netlist: the core's branch current with its loop closed by the testbench is 10.21, 7.14 and 15.16 µA at tt, ss and ff (5.5 to 18 µA), and the OTA's input noise at 10 kHz is 11.35, 9.73 and 13.67 nV/√Hz (at most 18).
 
