@@ -171,12 +171,13 @@ def write_report(results, rows, keys, commit):
     misses, unrun = [], []
     summary = {}
     for corner, code, found, _ in results:
+        # signoff sim exits 1 on a miss, so a failed exit with every row met is a crash; a row
+        # held to other crossings still sets that exit, so this looks at every judged row
+        judged = [status for status, _ in found.values() if not status.startswith("met")]
         # signoff sim judges every row at the corner it is given, so rows held to some
         # crossings are read only there
         found = {name: entry for name, entry in found.items()
                  if corner in about.get(name, {}).get("corners", [corner])}
-        judged = [status for status, _ in found.values() if not status.startswith("met")]
-        # signoff sim exits 1 on a miss, so a failed exit with every row met is a crash
         if not found or (code != 0 and not judged):
             unrun.append((corner, code))
         for name, (status, detail) in found.items():
