@@ -6,8 +6,9 @@ xmrm0 kick rd vss vss sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.
 xmrm1 kick rd vss vss sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * threshold floor, pulls kick up from any supply above one pmos threshold
-* a pfet_01v8 chain is nearly flat over temperature, so the pull-down lets go at 5 to 27 % of the
-* loop's current over the crossings; an nmos chain falls when hot, where the loop runs highest
+* a pfet_01v8 chain is nearly flat over temperature, so the pull-down lets go at 8 to 34 % of the
+* loop's current over the crossings, highest cold at 1.98 v; an nmos chain falls when hot, where the
+* loop runs highest
 xmf0 kick vss f1 vdd sky130_fd_pr__pfet_01v8 l=20 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 88 na at tt
 xmf1 f1 vss f2 vdd sky130_fd_pr__pfet_01v8 l=20 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmf2 f2 vss f3 vdd sky130_fd_pr__pfet_01v8 l=20 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
