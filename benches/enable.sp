@@ -24,30 +24,32 @@ foreach output 0 1 2 3
   let iout_final[$output] = i(vhold$output)
 end
 
-* the supply ramps in 10 us with en low, en rises at 30 us, judged 20 us later
+* the supply ramps in 10 us with en low, en rises at 2 ms, judged 20 us later
+* en stays low as long as in the powerdown bench, because the ota's unbiased nodes drift for
+* about a millisecond, and the charge they gather sets how far en's rise kicks va and vb
 alterparam en_fall=0
-alterparam en_rise=30u
+alterparam en_rise=2m
 reset
-tran 20n 50u uic
-meas tran vref_before find v(vref) at=30u
+tran 20n 2.02m 0 1u uic
+meas tran vref_before find v(vref) at=2m
 let vref_before_mv = vref_before*1e3
 echo "vref_before_mv = $&vref_before_mv"
-meas tran vref_late find v(vref) at=50u
+meas tran vref_late find v(vref) at=2.02m
 let err_pct = 100*abs(vref_late - op1.vref_final)/op1.vref_final
 echo "err_pct = $&err_pct"
 foreach output 0 1 2 3
-  meas tran iout_late find i(vhold$output) at=50u
+  meas tran iout_late find i(vhold$output) at=2.02m
   let err_pct = 100*abs(iout_late - op1.iout_final[$output])/op1.iout_final[$output]
   echo "err_pct = $&err_pct"
 end
 
 * start-up time, from en's rise to the last time point outside 1 % of the final value
 let outside = abs(v(vref) - op1.vref_final) gt 0.01*op1.vref_final
-let settle_us = (vecmax(time*outside) - 30u)*1e6
+let settle_us = (vecmax(time*outside) - 2m)*1e6
 echo "vref_settle_us = $&settle_us"
 foreach output 0 1 2 3
   let outside = abs(i(vhold$output) - op1.iout_final[$output]) gt 0.01*abs(op1.iout_final[$output])
-  let settle_us = (vecmax(time*outside) - 30u)*1e6
+  let settle_us = (vecmax(time*outside) - 2m)*1e6
   echo "iout_settle_us = $&settle_us"
 end
 .endc

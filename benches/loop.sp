@@ -14,7 +14,7 @@ xamplifier vdd 0 vb va vg_drive iota ota
 vvg_probe vg_drive vg dc 0 ac 0
 ivg_probe 0 vg dc 0 ac 0
 xcore vdd 0 vg va vb vref bgr_core
-xcore_start vdd 0 en isu vg va vref startup_core
+xcore_start vdd 0 en isu na vg va vb vref startup_core
 
 .control
 * Middlebrook's injections at each break: Tv = -v(drive)/v(load) with the series source,
