@@ -46,12 +46,12 @@ Pins
      - Must be driven rail to rail by a CMOS output of the ``vdd`` domain, with edges of 1 µs or less, and never left floating. Tie it to ``vdd`` where power-down is not used. The input has no hysteresis, and between the rails its inverters draw crossbar current.
    * - ``vref``
      - output
-     - Reference voltage, 1.2236 V at typical.
-     - Drives MOS gates only. Its DC output resistance is about 50 kΩ, so a DC load needs a buffer.
+     - Reference voltage, 1.2236 V at typical. Pulled to ``vss`` with ``en`` low.
+     - Drives MOS gates only. Its DC source resistance is 49.0 kΩ at tt, so a DC load needs a buffer (see The vref load).
    * - ``iout0``
      - output
-     - PTAT bias current sourced from ``vdd``, 9.89 µA at typical.
-     - Must flow into a load that holds the pin near 1.2 V and does not hold it above ``vdd`` while the supply comes up.
+     - PTAT bias current sourced from ``vdd``, 9.89 µA at typical. High impedance with ``en`` low.
+     - Must flow into a load that holds the pin between 0 and 1.3 V (see Bias outputs) and does not hold it above ``vdd`` while the supply comes up.
    * - ``iout1``
      - output
      - As ``iout0``.
@@ -81,13 +81,15 @@ Operating conditions
    * - Process
      - tt, ss and ff at sign-off. The crossing run adds sf and fs.
    * - Supply ramps simulated
-     - 10 µs and 1 ms from 0 V. Drops to 0 V and to 0.8 V for 100 µs, returning in 10 µs.
+     - 10 µs and 1 ms from 0 V. Drops to 0 V and to 0.8 V for 100 µs, returning in 10 µs. Collapses to 0 V in 10 ns, held 20 or 100 µs, returning in 10 µs.
+   * - ``en`` edges simulated
+     - 10 ns edges from a 1 kΩ source: a rise with the supply steady, a 1 µs low pulse, and a fall held 2 ms.
    * - Bias output voltage
-     - Each output is held at 1.2 V by its load. In the start-up and supply-current testbenches the hold is 1.2 V scaled by ``vdd`` over its final value, so that no output is driven above ``vdd`` while the supply ramps. No other output voltage was simulated.
+     - Each output is held at 1.2 V by its load in every row but one. In the start-up and supply-current testbenches the hold is 1.2 V scaled by ``vdd`` over its final value, so that no output is driven above ``vdd`` while the supply ramps. The ``compliance`` testbench sweeps each output from 0 to 1.3 V.
    * - Bias output load
      - Every testbench loads all four outputs. An open output was not simulated.
    * - ``vref`` load
-     - The gate of a pfet_01v8 of W 20 µm and L 1 µm (source, drain and body on ``vdd``) and a MIM capacitor of 22 × 22 µm to ``vss``, about 0.97 pF at the 2 fF/µm² of the core's own MIM units. The 1 ms ramp and supply-drop testbenches also run with a 70 × 70 µm MIM more (about 9.8 pF). No DC load.
+     - The gate of a pfet_01v8 of W 20 µm and L 1 µm (source, drain and body on ``vdd``) and a MIM capacitor of 22 × 22 µm to ``vss``, about 0.97 pF at the 2 fF/µm² of the core's own MIM units. The 1 ms ramp, supply-drop, collapse and ``en`` testbenches also run with a 70 × 70 µm MIM more (about 9.8 pF), the largest extra load simulated. No DC load.
 
 The sign-off corners are these:
 
@@ -128,18 +130,16 @@ The figures come from the runs below. Each is a run of ``signoff``, which judges
 
    * - Run
      - Contents
-   * - schematic
-     - One ``make signoff`` on 2026-12-25 at the commit that closed the corners on the schematic (figures recorded in commit 4ba8890). Every block is a schematic with estimated wire loads.
-   * - extracted
-     - One ``make signoff`` on 2026-12-25 with the circuits, testbenches and layouts of commit 5986c32. ``bgr_core`` and ``ota`` are simulated from the netlists that Magic extracts from their layouts (capacitance only), and ``ptat_ref``, ``startup_ref`` and ``startup_core`` are schematics. The clean-clone CI run of the same design gave the same figures.
+   * - sign-off
+     - One ``signoff run signoff/lanrefbias.toml`` on 2026-12-25 with the circuits, testbenches and layouts of commit cb2ca3c, and ``signoff run signoff/bgr_core.toml`` and ``signoff run signoff/ota.toml`` on 2026-12-25 at commit 7197e2d, whose circuits and layouts are the same (both SIGNOFF PASS). ``bgr_core`` and ``ota`` are simulated from the netlists that Magic extracts from their layouts (capacitance only), and ``ptat_ref``, ``startup_ref`` and ``startup_core`` are schematics.
    * - crossing
-     - ``make crossings`` on 2026-12-25, the shortest testbenches at the 40 crossings with ``bgr_core`` and ``ota`` extracted, on the layouts and circuits of the extracted run (report generated from commit b6a7423).
+     - ``make crossings`` on 2026-12-25, the shortest testbenches at the 40 crossings with ``bgr_core`` and ``ota`` extracted, on the circuits and layouts of the sign-off run (report generated from commit CROSS_COMMIT).
    * - model
-     - ``make datasheet`` on 2026-12-25 at commit ee09703: the ``model`` bench at tt, ss and ff (``signoff sim signoff/lanrefbias.toml model``), whose block simulations and transistor sweep use ``bgr_core`` and ``ota`` extracted. The same run made the curves under Typical curves.
-   * - check
-     - ``signoff sim`` of the ``vref`` and ``ota_swing`` testbenches at ss on 2026-12-25 at commit fd2fba8, whose circuits, testbenches and layout geometry are those of the extracted run. It gave the extracted run's VREF (1.2208 V), bias output (6.92 µA) and OTA sink margin (34.4 mV) at ss.
+     - ``make datasheet`` on 2026-12-25 at commit 90af135, whose circuits and layouts are those of the sign-off run: the ``model`` bench at tt, ss and ff (``signoff sim signoff/lanrefbias.toml model``), whose block simulations and transistor sweep use ``bgr_core`` and ``ota`` extracted. The same run made the curves under Typical curves.
+   * - enable
+     - ``signoff sim signoff/lanrefbias.toml enable`` at tt, ss and ff on 2026-12-25 at commit 3c18063, whose testbench adds the print of the start-up time to that of the sign-off run.
 
-Source names the netlist. "Extracted core" means ``bgr_core`` and ``ota`` extracted with the other blocks as schematics, "extracted OTA" and "extracted bgr_core" mean that block alone as extracted, and "schematic" means every block in the testbench as a schematic. ``signoff`` labels every figure of the whole reference "on the schematic", because three of its blocks are not drawn yet. For a row with a window the worst figure is the one nearest either end. The ``psrr`` testbench sweeps from 1 Hz, which stands for the specification's DC. A row from the crossing run gives the least figure over the crossings that the row is read at. Those crossings include the ss corner and the ff corner, but not tt at 27 °C. A stretch row is printed and gates nothing.
+Source names the netlist. "Extracted core" means ``bgr_core`` and ``ota`` extracted with the other blocks as schematics, "extracted OTA" and "extracted bgr_core" mean that block alone as extracted, and "schematic" means every block in the testbench as a schematic. ``signoff`` labels every figure of the whole reference "on the schematic", because three of its blocks are not drawn yet. Every row is judged with ``en`` high, except the three rows of ``en`` low. For a row with a window the worst figure is the one nearest either end. The ``psrr`` testbench sweeps from 1 Hz, which stands for the specification's DC. A row from the crossing run gives the least figure over the crossings that the row is read at. Those crossings include the ss corner and the ff corner, but not tt at 27 °C. A stretch row is printed and gates nothing. The rows ``pd_idd``, ``pd_idd_hot``, ``pd_iout``, ``en_startup``, ``en_pulse``, ``startup_collapse`` and ``iout_compliance`` are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -157,70 +157,77 @@ Source names the netlist. "Extracted core" means ``bgr_core`` and ``ota`` extrac
      - 1.2236
      - tt
      - extracted core
-     - extracted
+     - sign-off
      - met
    * - VREF, V (``vref``)
      - 1.10 to 1.30
      - 1.2236
      - tt
      - extracted core
-     - extracted
+     - sign-off
      - met
    * - Each bias output at typical, held at 1.2 V, µA (``iout_typ``)
      - 8.5 to 11.5
      - 9.89
      - tt
      - extracted core
-     - extracted
+     - sign-off
      - met
    * - Each bias output, held at 1.2 V, µA (``iout``)
      - 5.5 to 18
-     - 6.92
+     - 6.90
      - ss
      - extracted core
-     - extracted
+     - sign-off
      - met
    * - VREF temperature coefficient, box method, -40 to 125 °C, R2/R1 fixed, ppm/°C (``tc``)
      - at most 50
      - 20.9
      - ss
      - extracted core
-     - extracted
+     - sign-off
      - met
    * - The same, stretch (``tc_stretch``)
      - at most 30
      - 20.9
      - ss
      - extracted core
-     - extracted
+     - sign-off
      - met
    * - PSRR at ``vref``, worst from 1 Hz to 10 kHz, dB (``psrr``)
      - at least 45
-     - 58.9
+     - 59.1
      - ss
      - extracted core
-     - extracted
+     - sign-off
      - met
    * - VREF noise density at 10 kHz, .noise estimate, nV/√Hz (``noise``)
      - at most 300
      - 283.9
      - tt
      - extracted core
-     - extracted
+     - sign-off
      - met
    * - The same, stretch (``noise_stretch``)
      - at most 200
      - 283.9
      - tt
      - extracted core
-     - extracted
+     - sign-off
      - unmet (stretch)
    * - VREF sigma, 30 fixed-seed mismatch samples at 27 °C, mV (``vref_sigma``)
      - at most 16
-     - 4.54
+     - 3.71
      - tt
-     - schematic
-     - schematic
+     - extracted core
+     - sign-off
+     - met
+   * - VREF sigma, 30 fixed-seed mismatch samples at 125 °C, mV (``vref_sigma_hot``)
+     - at most 16
+     - 3.80
+     - tt, 125 °C
+     - extracted core
+     - sign-off
      - met
    * - VREF sigma, 1,000 mismatch samples at the corner's temperature, model estimate, mV
      - none
@@ -229,37 +236,72 @@ Source names the netlist. "Extracted core" means ``bgr_core`` and ``ota`` extrac
      - model
      - model
      - estimate
+   * - Sigma/mean of each bias output, 30 fixed-seed mismatch samples at 27 °C, % (``iout_sigma_0`` to ``iout_sigma_3``)
+     - at most 3
+     - 2.38
+     - tt
+     - extracted core
+     - sign-off
+     - met
    * - Change of each bias output held at 1.2 V over 1.62 to 1.98 V, % (``bias_line``)
      - at most 3
-     - 0.65
-     - ff
-     - schematic
-     - schematic
+     - 1.60
+     - ss
+     - extracted core
+     - sign-off
      - met
-   * - VREF error 20 µs after a 10 µs supply ramp, % (``startup``)
-     - at most 1
-     - 2.7e-5
+   * - Largest change of each bias output held from 0.4 to 1.3 V against its value at 1.2 V, % (``iout_compliance``)
+     - at most 3
+     - 0.21
+     - ss
+     - extracted core
+     - sign-off
+     - met
+   * - iout(125 °C)/iout(-40 °C) of each bias output (``ptat_ratio``)
+     - 1.45 to 1.70
+     - 1.608
      - ff
      - extracted core
-     - extracted
+     - sign-off
      - met
    * - Supply current, bias outputs excluded, µA (``idd``)
      - at most 160
-     - 143.1
+     - 144.2
      - tt
      - extracted core
-     - extracted
+     - sign-off
+     - met
+   * - Supply current with ``en`` low, averaged 1.9 to 2 ms after ``en`` falls, µA (``pd_idd``)
+     - at most 0.1
+     - 0.0052
+     - tt
+     - extracted core
+     - sign-off
+     - met
+   * - The same at ff, where leakage is largest, µA (``pd_idd_hot``)
+     - at most 2
+     - 1.82
+     - ff
+     - extracted core
+     - sign-off
+     - met
+   * - Each bias output held at 1.2 V with ``en`` low, nA (``pd_iout``)
+     - at most 1
+     - 0.028
+     - tt
+     - extracted core
+     - sign-off
      - met
    * - Loop-gain phase margin, core loop and reference loop, ° (``pm``)
      - at least 45
-     - 49.3 (core), 69.2 (reference)
+     - 49.2 (core), 68.2 (reference)
      - ff (core), ss (reference)
      - extracted core
-     - extracted
+     - sign-off
      - met
    * - Largest gap between the model's VREF over temperature and the transistor sweep, -40 to 125 °C, mV (``model_agreement``)
      - at most 1.5 at every corner
-     - 0.0118 (ss 0.0090, ff 0.0097)
+     - 0.0123 (ss 0.0098, ff 0.0093)
      - tt
      - model and extracted core
      - model
@@ -271,52 +313,66 @@ Source names the netlist. "Extracted core" means ``bgr_core`` and ``ota`` extrac
      - model
      - model
      - estimate
-   * - Bounding box of the drawn ``bgr_core``, µm² (``core_area``)
-     - none (reported)
-     - 29,488
-     - none
-     - layout
-     - extracted
-     - reported
-   * - Bounding box of the drawn ``ota``, µm² (``ota_area``)
-     - none (reported)
-     - 18,740
-     - none
-     - layout
-     - extracted
-     - reported
-   * - Each bias output's error 20 µs after a 10 µs supply ramp, % (``bias_startup``)
+   * - VREF error 20 µs after a 10 µs supply ramp, % (``startup``)
      - at most 1
-     - 0.017
+     - 1.5e-5
      - ss
      - extracted core
-     - extracted
+     - sign-off
+     - met
+   * - Each bias output's error 20 µs after a 10 µs supply ramp, % (``bias_startup``)
+     - at most 1
+     - 2.7e-5
+     - ff
+     - extracted core
+     - sign-off
      - met
    * - VREF and each bias output 200 µs after a 1 ms supply ramp, with 0 and 10 pF more on ``vref``, % (``startup_slow``)
      - at most 1
      - 2.7e-5
      - ff
      - extracted core
-     - extracted
+     - sign-off
      - met
    * - VREF and each bias output 20 µs after the supply returns in 10 µs from 100 µs at 0 V or 0.8 V, with 0 and 10 pF more on ``vref``, % (``startup_cycle``)
      - at most 1
-     - 0.034
+     - 6.8e-8
      - ss
      - extracted core
-     - extracted
+     - sign-off
+     - met
+   * - The same after a collapse to 0 V in 10 ns for 20 or 100 µs, % (``startup_collapse``)
+     - at most 1
+     - 6.3e-8
+     - ff
+     - extracted core
+     - sign-off
+     - met
+   * - VREF and each bias output 20 µs after ``en`` rises with the supply steady, with 0 and 10 pF more on ``vref``, % (``en_startup``)
+     - at most 1
+     - 2.7e-5
+     - ff
+     - extracted core
+     - sign-off
+     - met
+   * - VREF and each bias output 20 µs after a 1 µs low pulse on ``en``, with 0 and 10 pF more on ``vref``, % (``en_pulse``)
+     - at most 1
+     - 1.5e-5
+     - ss
+     - extracted core
+     - sign-off
      - met
    * - VREF error 20 µs after a 10 µs supply ramp, worst of 30 fixed-seed mismatch samples, % (``startup_mismatch``)
      - at most 1
-     - 5.4e-5
+     - 3.9e-5
      - ss
      - extracted core
-     - extracted
+     - sign-off
      - met
    * - Least supply current during the 10 µs ramp, µA (``startup_supply_current``)
      - at least 0
-     - 0.547
-     - ff, -40 °C, 1.62 V, low
+     - CROSS_SUPPLY
+     - CROSS_SUPPLY_WHERE
      - extracted core
      - crossing
      - met
@@ -325,47 +381,26 @@ Source names the netlist. "Extracted core" means ``bgr_core`` and ``ota`` extrac
      - 0.013
      - ff
      - extracted core
-     - extracted
-     - met
-   * - VREF sigma, 30 fixed-seed mismatch samples at 125 °C, mV (``vref_sigma_hot``)
-     - at most 16
-     - 5.06
-     - tt, 125 °C
-     - schematic
-     - schematic
-     - met
-   * - Sigma/mean of each bias output, 30 fixed-seed mismatch samples at 27 °C, % (``iout_sigma_0`` to ``iout_sigma_3``)
-     - at most 3
-     - 2.39
-     - tt
-     - extracted core
-     - extracted
+     - sign-off
      - met
    * - PSRR at 125 °C and 1.62 V, worst from 1 Hz to 10 kHz, dB (``psrr_hot_low``)
      - at least 45
      - 59.0
      - ss, 125 °C, 1.62 V
      - extracted core
-     - extracted
-     - met
-   * - iout(125 °C)/iout(-40 °C) of each bias output (``ptat_ratio``)
-     - 1.45 to 1.70
-     - 1.583
-     - ff
-     - extracted core
-     - extracted
+     - sign-off
      - met
    * - VSD - 2 VSDsat of M3, mV (``m3_headroom``)
      - at least 0
      - 209.4
      - ss
      - extracted core
-     - check
+     - sign-off
      - met
    * - OTA tail VSD - VSDsat with the inputs at a PNP's VBE at 10 µA, mV (``ota_cm_margin``)
      - at least 0
-     - 30.05
-     - sf, -40 °C, 1.62 V, high
+     - CROSS_CM
+     - CROSS_CM_WHERE
      - extracted OTA
      - crossing
      - met
@@ -374,26 +409,26 @@ Source names the netlist. "Extracted core" means ``bgr_core`` and ``ota`` extrac
      - 283
      - ff
      - extracted OTA
-     - extracted
+     - sign-off
      - met
    * - Least VDS - VDSsat of the OTA output devices with the output at 0.25 V and 1.0 V, mV (``ota_swing``)
      - at least 0
      - 34.4
      - ss
      - extracted OTA
-     - check
+     - sign-off
      - met
    * - Least VDS - VDSsat of the OTA's cascoded sink with the output at 0.25 V and 1.0 V, mV (``ota_sink_cascode``)
      - at least 100
      - 34.4
      - ss
      - extracted OTA
-     - extracted
+     - sign-off
      - unmet
    * - Least VDS - VDSsat of the PTAT reference's devices at -40 °C and 1.62 V, mV (``ptat_headroom``)
      - at least 0
-     - 269.8
-     - fs, -40 °C, 1.62 V, low
+     - CROSS_HEAD
+     - CROSS_HEAD_WHERE
      - schematic
      - crossing
      - met
@@ -402,31 +437,43 @@ Source names the netlist. "Extracted core" means ``bgr_core`` and ``ota`` extrac
      - 11.35
      - tt
      - extracted OTA
-     - extracted
+     - sign-off
      - met
    * - OTA open-loop DC gain, stretch, dB (``ota_gain``)
      - at least 70
-     - 85.8
-     - fs, 125 °C, 1.98 V, low
+     - CROSS_GAIN
+     - CROSS_GAIN_WHERE
      - extracted OTA
      - crossing
      - met
    * - Branch current of the drawn core with its loop closed by the testbench, µA (``core_current``)
      - 5.5 to 18
-     - 7.14
+     - 7.13
      - ss
      - extracted bgr_core
-     - extracted
+     - sign-off
      - met
+   * - Bounding box of the drawn ``bgr_core``, µm² (``core_area``)
+     - none (reported)
+     - 29,488
+     - none
+     - layout
+     - sign-off
+     - reported
+   * - Bounding box of the drawn ``ota``, µm² (``ota_area``)
+     - none (reported)
+     - 18,740
+     - none
+     - layout
+     - sign-off
+     - reported
 
-The rows that the specification judges on the schematic read the same or nearly so in the extracted run, which gave a VREF sigma of 4.59 mV at 27 °C and 5.03 mV at 125 °C and a bias output change of 0.65 % over the supply range.
-
-The supply current row excludes the bias outputs. With the four outputs at 9.89 µA each, the whole supply current at tt is 143.1 + 4 × 9.89 = 182.7 µA (computed from the two rows).
+The supply current row excludes the bias outputs. With the four outputs at 9.89 µA each, the whole supply current at tt is 144.2 + 4 × 9.89 = 183.8 µA (computed from the two rows).
 
 Two rows are unmet and listed as pending:
 
 - ``noise_stretch`` reads 283.9 nV/√Hz against 200. The flicker noise of Q1, a single PNP unit at 10 µA, alone gives about 165 nV/√Hz, so the stretch figure is out of reach without a larger Q1.
-- ``ota_sink_cascode`` reads 34.4 mV (32.7 mV on the schematic) against 100 mV with the OTA output at 0.25 V at ss. The two sink devices share 0.25 V. An uncascoded long-channel sink would hold the OTA gain near 60 dB and cost about 5 dB of PSRR, so the cascode stays. In the closed loop the core gate ``vg`` sits at 0.374 V at ss (check run), above the 0.25 V of this row.
+- ``ota_sink_cascode`` reads 34.4 mV (32.7 mV on the schematic) against 100 mV with the OTA output at 0.25 V at ss. The two sink devices share 0.25 V. An uncascoded long-channel sink would hold the OTA gain near 60 dB and cost about 5 dB of PSRR, so the cascode stays. In the closed loop the core gate ``vg`` sits at 0.374 V at ss (vref testbench at ss, commit fd2fba8), above the 0.25 V of this row.
 
 The model
 ~~~~~~~~~
@@ -435,16 +482,16 @@ The model (``model/``, numpy and scipy) computes VREF(T) = VBE3(I3, T) + (I3/I2)
 
 - ΔVBE = 54.888 mV, of which 53.785 mV is VT ln 8, 0.009 mV the base currents and 1.094 mV the PNPs' series resistance; the branch current is 10.214 µA.
 - An OTA offset of -14.9 µV and an I3/I2 of 1 - 240 ppm at the drains' own voltages.
-- VREF = 1.223618 V at 27 °C. Against the transistor sweep from -40 to 125 °C in 5 °C steps, the largest gap is 0.0118 mV at tt (at 100 °C), 0.0090 mV at ss and 0.0097 mV at ff; the gaps change sign from step to step with no trend over temperature. On a second run at two crossings, sf, -40 °C, 1.62 V, high and fs, 125 °C, 1.98 V, low, it was 0.0122 and 0.0103 mV (``signoff sim`` of the model bench on a copy of the crossing run's configuration, 2026-12-25, commit ee09703).
+- VREF = 1.223618 V at 27 °C. Against the transistor sweep from -40 to 125 °C in 5 °C steps, the largest gap is 0.0123 mV at tt, 0.0098 mV at ss and 0.0093 mV at ff. On an earlier run at two crossings, sf, -40 °C, 1.62 V, high and fs, 125 °C, 1.98 V, low, it was 0.0122 and 0.0103 mV (``signoff sim`` of the model bench on a copy of that crossing run's configuration, 2026-12-25, commit ee09703, before this revision's power-down devices and bias output cascodes).
 
-Its mismatch estimate draws 1,000 samples (seed 20261225) of each device's step from the kit's mismatch coefficients: a threshold step for every MOSFET, IS and β steps for every PNP unit, and head and body steps for every resistor unit. The OTA's offset moves by its simulated sensitivity to each device's threshold, the mirror's ratios by gm/ID, and the core's equations are solved again for each sample. At tt and 27 °C the spread is 3.77 mV, of which the OTA gives 3.22 mV, the mirror 1.72 mV, the PNPs 0.69 mV and the resistors 0.71 mV (each source alone). The 30 transistor samples of the ``mismatch`` testbench give 4.59 mV. For 30 samples the 95 % interval of the sigma is 0.80 to 1.34 times the figure, 3.66 to 6.17 mV, so the two agree within the transistor run's sampling error, at its low end. The model leaves out the mismatch of ``ptat_ref`` and of the start-up circuits.
+Its mismatch estimate draws 1,000 samples (seed 20261225) of each device's step from the kit's mismatch coefficients: a threshold step for every MOSFET, IS and β steps for every PNP unit, and head and body steps for every resistor unit. The OTA's offset moves by its simulated sensitivity to each device's threshold, the mirror's ratios by gm/ID, and the core's equations are solved again for each sample. At tt and 27 °C the spread is 3.77 mV, of which the OTA gives 3.22 mV, the mirror 1.72 mV, the PNPs 0.69 mV and the resistors 0.71 mV (each source alone). The 30 transistor samples of the ``mismatch`` testbench give 3.71 mV. For 30 samples the 95 % interval of the sigma is 0.80 to 1.34 times the figure, 2.97 to 4.97 mV, so the two agree within the transistor run's sampling error. The model leaves out the mismatch of ``ptat_ref`` and of the start-up circuits.
 
 Its noise estimate adds, as independent sources, the OTA's input noise, the voltage noise of each core leg at its current (Q1; R1 with Q2; R2 with Q3) and the drain current noise of M1, M2 and M3, each simulated alone with .noise and carried to ``vref`` by its small-signal gain. At tt it gives 284.4 nV/√Hz at 10 kHz against 283.9 nV/√Hz from the whole reference's .noise (the noise curve below shows both). Integrated from 0.1 to 10 Hz, it gives 46.5 µV rms, which is 307 µV peak-to-peak taken as 6.6 times the rms. These figures are .noise estimates: ngspice's flicker noise models below 1 Hz were not checked against measurements.
 
 Typical curves
 --------------
 
-Every curve comes from the run named model (``make datasheet`` on 2026-12-25 at commit ee09703), whose benches simulate ``bgr_core`` and ``ota`` extracted and the other blocks as schematics; each image names its runs at its foot.
+Every curve comes from the run named model (``make datasheet`` on 2026-12-25 at commit 90af135), whose benches simulate ``bgr_core`` and ``ota`` extracted and the other blocks as schematics; each image names its runs at its foot.
 
 .. figure:: datasheet_vref_temperature.png
    :alt: VREF over temperature at tt, ss and ff with the model curve
@@ -474,7 +521,7 @@ Every curve comes from the run named model (``make datasheet`` on 2026-12-25 at 
 .. figure:: datasheet_vref_histogram.png
    :alt: Histogram of VREF over mismatch samples
 
-   VREF at tt and 27 °C over the model's 1,000 mismatch samples (a model estimate, sigma 3.77 mV), with the 30 transistor samples of the ``mismatch`` testbench (sigma 4.59 mV).
+   VREF at tt and 27 °C over the model's 1,000 mismatch samples (a model estimate, sigma 3.77 mV), with the 30 transistor samples of the ``mismatch`` testbench (sigma 3.71 mV).
 
 Application notes
 -----------------
@@ -482,14 +529,9 @@ Application notes
 The vref load
 ~~~~~~~~~~~~~
 
-``vref`` is the top of the core's output branch. M3 copies the loop's branch current into R2 and Q3, and the loop itself senses ``va`` and ``vb`` only, so ``vref`` is outside the loop. With M3 taken as an ideal current source, the DC output resistance of ``vref`` is R2 plus the emitter resistance of Q3. It is computed from the circuit as follows and was not simulated:
+``vref`` is the top of the core's output branch. M3 copies the loop's branch current into R2 and Q3, and the loop itself senses ``va`` and ``vb`` only, so ``vref`` is outside the loop. Its source resistance is therefore R2 plus the emitter resistance of Q3, with M3 nearly an ideal current source. The ``vref`` testbench drives a 1 A AC current into ``vref`` at 1 Hz with the loads of the fixture and reads 48.98 kΩ at tt, 54.05 kΩ at ss and 44.30 kΩ at ff (sign-off run). It follows R2, which is 88 res_high_po units (47.3 kΩ at tt from the model bench's unit simulations), and Q3's VT/I of 2.5 kΩ at 10.21 µA.
 
-- R2 is 88 res_high_po units of W 5.73 µm and L 8.2 µm. The kit's model gives 537 Ω a unit at tt and 27 °C (73 Ω of head and 464 Ω of body, from the model bench's unit simulations at tt), so R2 is 47.3 kΩ.
-- The branch current at tt is 10.21 µA (``core_current`` row, extracted run). VT ln 8 / R1 with R1 at 10 units (5.37 kΩ) gives 53.8 mV / 5.37 kΩ = 10.0 µA. The model finds 1.09 mV more ΔVBE from the PNPs' series resistance, which brings it to 10.21 µA.
-- Q3's emitter resistance is VT / I = 25.9 mV / 10.21 µA = 2.5 kΩ.
-- The output resistance is therefore 47.3 + 2.5 = 49.8 kΩ at tt. It is higher when hot and at the high resistor corner, because it follows R2.
-
-A DC current drawn from ``vref`` lowers VREF by the load current times 49.8 kΩ, and a current pushed in raises it by the same amount. Leakage acts in the same way.
+A DC current drawn from ``vref`` lowers VREF by the load current times this resistance, and a current pushed in raises it by the same amount. Leakage acts in the same way. The table uses the 49.0 kΩ of tt.
 
 .. list-table::
    :header-rows: 1
@@ -499,26 +541,26 @@ A DC current drawn from ``vref`` lowers VREF by the load current times 49.8 kΩ,
    * - 20 nA
      - 1.0 mV
    * - 100 nA
-     - 5.0 mV, about the 30-sample VREF sigma
+     - 4.9 mV, about the 30-sample VREF sigma
    * - 250 nA
-     - 12.4 mV, about 1 % of VREF
+     - 12.2 mV, about 1 % of VREF
    * - 1 µA
-     - 50 mV
+     - 49 mV
 
 A leakage that grows with temperature also bends VREF over temperature, and the temperature coefficient above holds only with no DC load. ``vref`` must therefore drive MOS gates only, and any DC load, a resistive divider for example, needs a buffer between ``vref`` and the load.
 
-The phase margins in the table come from the ``loop`` testbench with the fixture's load on ``vref`` (the pfet_01v8 gate of W 20 µm and L 1 µm and about 0.97 pF of MIM). Because ``vref`` is outside the core loop, a larger capacitor on ``vref`` reaches the loop only through M3's gate-drain capacitance. The loop was not simulated with more capacitance on ``vref``. The 1 ms ramp and supply-drop testbenches ran with about 9.8 pF more and met their rows.
+The phase margins in the table come from the ``loop`` testbench with the fixture's load on ``vref`` (the pfet_01v8 gate of W 20 µm and L 1 µm and about 0.97 pF of MIM). Because ``vref`` is outside the core loop, a larger capacitor on ``vref`` reaches the loop only through M3's gate-drain capacitance. The loop was not simulated with more capacitance on ``vref``. The 1 ms ramp, supply-drop, collapse and ``en`` testbenches ran with about 9.8 pF more and met their rows.
 
 Start-up
 ~~~~~~~~
 
 Both loops of the reference can hold a state with no current, so each has a start-up circuit that stays connected and lets go once its loop runs.
 
-``startup_ref`` senses three replicas of ``ptat_ref``'s mirror unit (pfet_01v8_lvt, W 8 µm, L 4 µm) on ``pg`` into a sink of twelve long nfet_01v8 in series. While the replicas carry less than the sink (92 to 374 nA a branch over the 40 crossings), an inverter holds a pull-down on ``pg``, which draws 4 to 16 µA with ``pg`` at ``vdd``. In operation each branch carries about 1.4 µA or more and the pull-down is off.
+``startup_ref`` senses ``ptat_ref``'s own current with one replica of a quarter of a mirror unit (pfet_01v8_lvt, W 2 µm, L 4 µm) on ``pg`` into an nfet diode, and two copies of that diode pull a node down against a floor of seven long pfet_01v8 in series (about 88 nA at tt) and the leakage of eight replicas held off. While the replica carries less than the floor, which is 8 to 34 % of its running current of about 0.3 µA over the crossings, a pull-down on ``pg`` draws 4 to 16 µA with ``pg`` at ``vdd``. A stalled loop is therefore pulled on by default, and no capacitor holds the decision through a supply collapse. With ``en`` low a series switch opens the pull-down.
 
-``startup_core`` senses the core's own current with a pfet_01v8 of W 4 µm and L 10 µm on ``vg``, a tenth of an M1 finger, into a diode. While the core is off, the 1 µA that ``ptat_ref`` sends into ``isu`` stands high, and an inverter on ``isu`` turns on an injector that steers this current into ``va``. Once the core carries 2 to 4 µA, a sink at eight times the sensed current takes all of ``isu``, and the inverter turns the injector off. In operation the injector leaks at most 0.013 nA into ``va`` (``core_start_leak`` row). ``startup_core`` does not sense ``vref``, so a charge held on the ``vref`` capacitor through a supply drop cannot keep the injector off. After release, each start-up circuit draws less than 0.6 µA.
+``startup_core`` senses the core's own current with a pfet_01v8 of W 4 µm and L 10 µm on ``vg``, a tenth of an M1 finger, into a diode. While the core is off, the 1 µA that ``ptat_ref`` sends into ``isu`` stands high, and an inverter on ``isu`` turns on an injector that steers this current into ``va``. Once the core carries 2 to 4 µA, a sink at eight times the sensed current takes all of ``isu``, and the inverter turns the injector off. In operation the injector leaks at most 0.013 nA into ``va`` (``core_start_leak`` row). ``startup_core`` does not sense ``vref``, so a charge held on the ``vref`` capacitor through a supply drop cannot keep the injector off. After release ``startup_ref`` draws about 0.4 µA at tt and ``startup_core`` less than 0.6 µA.
 
-The testbenches start the reference from a supply ramp and after supply drops, with every final value taken from an operating point at the final supply, so a loop that stays in a wrong state reads as a large error. They read the error at a fixed time after the supply settles and do not measure the settling time itself.
+The testbenches start the reference from a supply ramp, after supply drops and collapses and from ``en``, with every final value taken from an operating point at the final supply, so a loop that stays in a wrong state reads as a large error. Each reads the error at a fixed time. The ``enable`` testbench also prints the start-up time from ``en``'s rise.
 
 .. list-table::
    :header-rows: 1
@@ -529,40 +571,124 @@ The testbenches start the reference from a supply ramp and after supply drops, w
      - Corner
      - Run
    * - 10 µs ramp, VREF 20 µs after the ramp
+     - 1.5e-5
+     - ss
+     - sign-off
+   * - 10 µs ramp, each bias output 20 µs after the ramp
      - 2.7e-5
      - ff
-     - extracted
-   * - 10 µs ramp, each bias output 20 µs after the ramp
-     - 0.017
-     - ss
-     - extracted
+     - sign-off
    * - 10 µs ramp, VREF, 30 mismatch samples at ss
-     - 5.4e-5
+     - 3.9e-5
      - ss
-     - extracted
+     - sign-off
    * - 1 ms ramp, VREF and bias outputs 200 µs after the ramp, 0 and 9.8 pF more on ``vref``
      - 2.7e-5
      - ff
-     - extracted
+     - sign-off
    * - 100 µs at 0 V or 0.8 V, back in 10 µs, VREF and bias outputs 20 µs later, 0 and 9.8 pF more on ``vref``
-     - 0.034
+     - 6.8e-8
      - ss
-     - extracted
+     - sign-off
+   * - Collapse to 0 V in 10 ns, 20 or 100 µs off, back in 10 µs, VREF and bias outputs 20 µs later, 0 and 9.8 pF more on ``vref``
+     - 6.3e-8
+     - ff
+     - sign-off
+   * - ``en`` rises with the supply steady, VREF and bias outputs 20 µs later, 0 and 9.8 pF more on ``vref``
+     - 2.7e-5
+     - ff
+     - sign-off
+   * - ``en`` low for 1 µs, VREF and bias outputs 20 µs after it returns, 0 and 9.8 pF more on ``vref``
+     - 1.5e-5
+     - ss
+     - sign-off
    * - Every case above except the mismatch samples, at the 40 crossings
-     - 0.061
-     - tt, -40 °C, 1.98 V, low (bias output after the 10 µs ramp)
+     - CROSS_START_ERR
+     - CROSS_START_WHERE
      - crossing
 
-VREF and the bias outputs are therefore within 0.061 % of their final values at the time each row reads them (20 µs after a 10 µs ramp or a drop, 200 µs after a 1 ms ramp), in every case that was simulated. Other ramp times and drop depths were not simulated. The supply current never goes negative during the 10 µs ramp (least 0.547 µA over the crossings), so no output drives current back into ``vdd`` while the bias output loads follow the supply.
+VREF and the bias outputs are therefore within CROSS_START_ERR % of their final values at the time each row reads them (20 µs after a 10 µs ramp, a drop, a collapse or ``en``, 200 µs after a 1 ms ramp), in every case that was simulated. Other ramp times and drop depths were not simulated. The supply current never goes negative during the 10 µs ramp (least CROSS_SUPPLY µA over the crossings), so no output drives current back into ``vdd`` while the bias output loads follow the supply.
+
+The start-up time from ``en``'s rise to the last point outside 1 % of the final value is given below (run enable).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VREF
+     - VREF, 9.8 pF more on ``vref``
+     - Each bias output
+   * - tt
+     - 2.86 µs
+     - 4.71 µs
+     - 2.44 µs
+   * - ss
+     - 3.91 µs
+     - 6.92 µs
+     - 3.69 µs
+   * - ff
+     - 11.64 µs
+     - 12.42 µs
+     - 2.56 µs
+
+At ff VREF takes longer than the bias outputs to come within 1 %. The cause was not examined, and the time stays inside the 20 µs of the ``en_startup`` row.
 
 A bias output load that holds its pin at 1.2 V while ``vdd`` is still below 1.2 V forward-biases the output drain junction. Such a load must follow the supply up, as the testbenches' loads do.
 
-A filter capacitor on ``vref`` slows its final approach (next section). The table there gives the 1 % settling time of the ``vref`` node for each capacitance, which adds to the core's own start-up.
+A filter capacitor on ``vref`` slows its final approach (see Noise filtering). The table there gives the 1 % settling time of the ``vref`` node for each capacitance, which adds to the core's own start-up.
+
+Power-down
+~~~~~~~~~~
+
+With ``en`` low, ``pg`` goes to ``vdd`` in ``ptat_ref``, which takes the OTA's bias with it, ``vg`` goes to ``vdd`` in the core, the start-up circuits' pull-down and injector are switched off, ``vref`` is pulled to ``vss``, and the bias outputs float. The inner nodes that lose their bias relax by leakage, so the supply current falls over the first milliseconds. The ``powerdown`` testbench averages it from 1.9 to 2 ms after ``en`` falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - tt
+     - ff (125 °C, 1.98 V)
+     - Limit
+   * - Supply current with ``en`` low (``pd_idd``, ``pd_idd_hot``)
+     - 0.0052 µA
+     - 1.82 µA
+     - 0.1 µA at tt, 2 µA at ff
+   * - Each bias output held at 1.2 V with ``en`` low (``pd_iout``)
+     - 0.028 nA
+     - 46.3 nA
+     - 1 nA at tt
+
+Both are from the sign-off run. At ff the output units and their lvt cascodes leak at zero VGS. The ``pd_iout`` row bounds the output leakage at tt only, and a consumer that must see no current with ``en`` low when hot needs its own switch. Of the supply current at ff, about 1.5 µA leaks through the OTA's tail and bleed devices (design notes, "Power-down current of the unbiased nodes").
+
+``en`` has no hysteresis and no pull-up or pull-down. It must be driven rail to rail (see Pins).
+
+Bias outputs
+~~~~~~~~~~~~
+
+Each bias output is a pfet_01v8_lvt mirror of ten units under a pfet_01v8_lvt cascode, so its current hardly depends on the voltage at which its load holds it. The ``compliance`` testbench holds one output at a time from 0 to 1.3 V in 50 mV steps (5 mV steps near a 3 % edge) against its value at 1.2 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range within 3 % of the 1.2 V value
+     - Largest change from 0.4 to 1.3 V
+   * - tt
+     - 0 to 1.3 V
+     - 0.095 %
+   * - ss
+     - 0 to 1.3 V
+     - 0.21 %
+   * - ff
+     - 0 to 1.3 V
+     - 0.056 %
+
+These are from the sign-off run. Over the 40 crossings the largest change from 0.4 to 1.3 V is CROSS_COMPLIANCE (crossing run). Above 1.3 V the output was not simulated. The outputs' change over the supply range is in the characteristics (``bias_line``).
 
 Noise filtering
 ~~~~~~~~~~~~~~~
 
-A capacitor C from ``vref`` to ``vss`` forms a low-pass filter with the output resistance, with its corner at 1/(2π × 49.8 kΩ × C). To first order every noise source of the reference reaches ``vref`` as a current into this node through M3, R2 or Q3, so the pole filters all of them. Noise on ``vg`` also couples to ``vref`` through M3's gate-drain capacitance, which this estimate leaves out. The table below is computed, not simulated. The 10 kHz density scales the 283.9 nV/√Hz of the ``noise`` row (tt) by the single pole. The settling time is that of C charged from 0 V by M3's 10.21 µA against R2 and Q3 (Q3 taken as an ideal diode) to within 1 % of 1.2236 V, about 0.26 µs a picofarad. The MIM area assumes 2 fF/µm².
+A capacitor C from ``vref`` to ``vss`` forms a low-pass filter with the output resistance, with its corner at 1/(2π × 48.98 kΩ × C), the source resistance at tt. To first order every noise source of the reference reaches ``vref`` as a current into this node through M3, R2 or Q3, so the pole filters all of them. Noise on ``vg`` also couples to ``vref`` through M3's gate-drain capacitance, which this estimate leaves out. The table below is computed, not simulated. The 10 kHz density scales the 283.9 nV/√Hz of the ``noise`` row (tt) by the single pole. The settling time is that of C charged from 0 V by M3's 10.21 µA against R2 and Q3 (Q3 taken as an ideal diode) to within 1 % of 1.2236 V, about 0.26 µs a picofarad. The MIM area assumes 2 fF/µm².
 
 .. list-table::
    :header-rows: 1
@@ -573,18 +699,18 @@ A capacitor C from ``vref`` to ``vss`` forms a low-pass filter with the output r
      - 1 % settling of vref
      - MIM area
    * - 10 pF
-     - 320 kHz
+     - 325 kHz
      - 284
      - 2.6 µs
      - 5,000 µm²
    * - 100 pF
-     - 32.0 kHz
+     - 32.5 kHz
      - 271
      - 26 µs
      - 50,000 µm²
    * - 1 nF
-     - 3.2 kHz
-     - 86
+     - 3.25 kHz
+     - 88
      - 259 µs
      - 0.5 mm²
 
@@ -595,7 +721,7 @@ The filter does not reduce the 0.1 to 10 Hz flicker noise. Its corner would have
 Layout
 ------
 
-``bgr_core`` and ``ota`` are drawn by ``layout/draw.py`` with klayout.db on the PDK's layers, with the PDK's own pnp_05v5_W3p40L3p40 cell for every PNP (``make layout``). In the extracted run both pass DRC in the PDK's KLayout deck and in Magic's full rules and match in LVS. ``ptat_ref``, ``startup_ref`` and ``startup_core`` are not drawn yet and are simulated as schematics.
+``bgr_core`` and ``ota`` are drawn by ``layout/draw.py`` with klayout.db on the PDK's layers, with the PDK's own pnp_05v5_W3p40L3p40 cell for every PNP (``make layout``). In the sign-off run both pass DRC in the PDK's KLayout deck and in Magic's full rules and match in LVS. ``ptat_ref``, ``startup_ref`` and ``startup_core`` are not drawn yet and are simulated as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -613,7 +739,7 @@ Layout
      -
      - 48,228 µm² (0.048 mm²)
 
-The areas are the bounding boxes printed by the extracted run (rows ``core_area`` and ``ota_area``).
+The areas are the bounding boxes printed by the sign-off run (rows ``core_area`` and ``ota_area``).
 
 .. list-table::
    :header-rows: 1

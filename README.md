@@ -67,9 +67,9 @@ The figures below come from one run of `signoff run signoff/lanrefbias.toml` on 
 | OTA input pair VSD at 125 °C (mV) | ≥ 150 | 354 | 424 | 283 |
 | iout(125 °C)/iout(-40 °C) | 1.45 to 1.70 | 1.607 | 1.598 | 1.608 |
 
-The rows of supply current with en low, bias outputs with en low, en start-up, en pulse, the 10 ns collapse and the 0.4 to 1.3 V compliance are the project's own; the others are the specification's. The same run caught the four planted faults of the whole reference: the OTA's inputs swapped (vref 0.092 V at ff), the core injector disabled (startup 89.5 % at ss), R1 with nine units (vref_typ 1.2808 V) and startup_ref's pull-down left enabled with en low (pd_idd 8.16 µA at tt). It left the model row unmeasured, because it was started without the project's virtual environment on PATH, so the model bench could not import scipy; the model's figures below come from MODEL_RUN.
+The rows of supply current with en low, bias outputs with en low, en start-up, en pulse, the 10 ns collapse and the 0.4 to 1.3 V compliance are the project's own; the others are the specification's. The same run caught the four planted faults of the whole reference: the OTA's inputs swapped (vref 0.092 V at ff), the core injector disabled (startup 89.5 % at ss), R1 with nine units (vref_typ 1.2808 V) and startup_ref's pull-down left enabled with en low (pd_idd 8.16 µA at tt). It left the model row unmeasured, because it was started without the project's virtual environment on PATH, so the model bench could not import scipy. The model's figures below come from the `make datasheet` run of the same circuits.
 
-The drawn blocks' own configurations (`signoff/bgr_core.toml` and `signoff/ota.toml`, in the same run) pass DRC in the PDK's KLayout deck and in Magic's full rules, match in LVS, and meet their block rows on the extracted netlist: the core's branch current with its loop closed by the testbench is 10.21, 7.14 and 15.16 µA at tt, ss and ff (5.5 to 18 µA), and the OTA's input noise at 10 kHz is 11.35, 9.73 and 13.67 nV/√Hz (at most 18).
+The drawn blocks' own configurations (`signoff run signoff/bgr_core.toml` and `signoff run signoff/ota.toml` on 2026-12-25 at commit 7197e2d, whose circuits and layouts are those of the table, each SIGNOFF PASS) pass DRC in the PDK's KLayout deck and in Magic's full rules, match in LVS, catch the layout fault, and meet their block rows on the extracted netlist: the core's branch current with its loop closed by the testbench is 10.21, 7.13 and 15.16 µA at tt, ss and ff (5.5 to 18 µA), and the OTA's input noise at 10 kHz is 11.35, 9.73 and 13.67 nV/√Hz (at most 18).
 
 `make crossings` ran the shortest benches at 40 crossings of process (tt, ss, ff, sf and fs), temperature, supply and passives on 2026-12-25, with `bgr_core` and `ota` extracted, on the layouts and circuits of the extracted columns; every row was met at every crossing (least phase margin 48.4° at ff, 125 °C, 1.98 V, passives high; least PSRR 51.1 dB at sf, -40 °C, 1.62 V, passives low; least PSRR at 125 °C and 1.62 V 56.8 dB; least OTA pair VSD when hot 178 mV at fs; box coefficient 18.8 to 26.4 ppm/°C). The previous crossing run, on the schematic with estimated wire loads, gave a least phase margin of 49.8°. The report is `doc/crossings.rst`.
 
@@ -77,7 +77,7 @@ The drawn blocks' own configurations (`signoff/bgr_core.toml` and `signoff/ota.t
 
 `model/` is a numpy and scipy model of the reference, VREF(T) = VBE3(I3, T) + (I3/I2)·(R2/R1)·(ΔVBE(T) + Vos(T)) with I2·R1 = ΔVBE + Vos. R1 carries M2's current I2, so the ratio is I3/I2, which is I3/I1 times the mirror's I2/I1. Its parameters come from block simulations at the corner that signoff sets: VBE and base current of the PNP groups over a grid of emitter currents (so the base-current and series-resistance terms are in them), the res_high_po units at their length and twice it (head and body, with the body's temperature coefficient), M1 to M3 at the drain voltages of the model's own operating point, and the OTA's offset, input noise and the offset's sensitivity to each device's threshold from the OTA alone. The model reads its unit counts and sizes from the netlist that the bench simulates, so a slip in the circuit moves the model too. The `model` bench (`python3 -m model.bench`) runs those simulations and the whole reference's temperature sweep at each corner and prints `vref_err_mv`, the largest gap between the model's curve and the sweep from -40 to 125 °C (row model_agreement, at most 1.5 mV at every corner). It then prints, as model estimates, VREF's spread over 1,000 mismatch samples (from the kit's mismatch coefficients and the block sensitivities, with the share of each source) and the 0.1 to 10 Hz noise in µV peak-to-peak and rms, integrated from the blocks' .noise densities. `tests/test_model.py` tests each equation on a case with a known answer and makes missing or garbled block results fail.
 
-One run of `make datasheet` on 2026-12-25 at commit ee09703 ran the model bench at tt, ss and ff with `bgr_core` and `ota` extracted. The model's VREF lies within 0.0118, 0.0090 and 0.0097 mV of the transistor sweep at tt, ss and ff (model_agreement, at most 1.5 mV); the clean-clone CI run of commit 727691a gave the same three figures. At tt it finds ΔVBE of 54.888 mV, of which 1.094 mV is the PNPs' series resistance and 0.009 mV their base currents, an OTA offset of -14.9 µV, and I3/I2 240 ppm under 1. Its estimates at tt, 27 °C: a VREF sigma of 3.77 mV over 1,000 mismatch samples (OTA 3.22, mirror 1.72, PNPs 0.69, resistors 0.71 mV alone), against 4.59 mV from the 30 transistor samples, whose 95 % interval is 3.66 to 6.17 mV; 284.4 nV/√Hz at 10 kHz against the noise bench's 283.9; and 46.5 µV rms, 307 µV peak-to-peak from 0.1 to 10 Hz. The same bench on a copy of the crossing run's configuration gave 0.0122 mV at sf, -40 °C, 1.62 V, passives high and 0.0103 mV at fs, 125 °C, 1.98 V, passives low; the other 38 crossings were not run with the model.
+One run of `make datasheet` on 2026-12-25 at commit 90af135 ran the model bench at tt, ss and ff with `bgr_core` and `ota` extracted. The model's VREF lies within 0.0123, 0.0098 and 0.0093 mV of the transistor sweep at tt, ss and ff (model_agreement, at most 1.5 mV). At tt it finds ΔVBE of 54.888 mV, of which 1.094 mV is the PNPs' series resistance and 0.009 mV their base currents, an OTA offset of -14.9 µV, and I3/I2 240 ppm under 1. Its estimates at tt, 27 °C: a VREF sigma of 3.77 mV over 1,000 mismatch samples (OTA 3.22, mirror 1.72, PNPs 0.69, resistors 0.71 mV alone), against 3.71 mV from the 30 transistor samples, whose 95 % interval is 2.97 to 4.97 mV; 284.4 nV/√Hz at 10 kHz against the noise bench's 283.9; and 46.5 µV rms, 307 µV peak-to-peak from 0.1 to 10 Hz. Before this revision's power-down devices and bias output cascodes, the same bench on a copy of that crossing run's configuration (commit ee09703) gave 0.0122 mV at sf, -40 °C, 1.62 V, passives high and 0.0103 mV at fs, 125 °C, 1.98 V, passives low; the other 38 crossings were not run with the model.
 
 A planted circuit fault (`tests/faults/r1_nine_units.patch`) writes R1 with nine units in the schematic and shorts the tenth in the drawing, so LVS still matches. The typical VREF row must fail: the vref bench gives 1.2808 V at tt against at most 1.26 V, and the model's VREF moves with it from 1.2236 to 1.2807 V (design notes, "R1 written with nine units").
 
@@ -85,7 +85,7 @@ Unmet items, each with its reason, are listed in `signoff/pending`, which CI pri
 
 ## Datasheet curves
 
-`make datasheet` runs the benches below with `signoff sim`, each into its own folder `build/signoff/datasheet_BENCH` (the model bench into `build/signoff/datasheet_model_CORNER`), and `doc/datasheet_plots.py` draws the curves from what they wrote. Every transistor curve is simulated with `bgr_core` and `ota` extracted and the other blocks as schematics. The benches took 11 minutes on two cores in the run of 2026-12-25, the model bench about 2 to 3 minutes a corner of it.
+`make datasheet` runs the benches below with `signoff sim`, each into its own folder `build/signoff/datasheet_BENCH` (the model bench into `build/signoff/datasheet_model_CORNER`), and `doc/datasheet_plots.py` draws the curves from what they wrote. Every transistor curve is simulated with `bgr_core` and `ota` extracted and the other blocks as schematics. The benches took 10 minutes on two cores in the run of 2026-12-25 at commit 90af135, while the crossing run used six other cores, the model bench about 2 to 3 minutes a corner of it.
 
 | Image | Curves | Benches and corners |
 |---|---|---|
