@@ -558,7 +558,7 @@ Both loops of the reference can hold a state with no current, so each has a star
 
 ``startup_ref`` senses ``ptat_ref``'s own current with one replica of a quarter of a mirror unit (pfet_01v8_lvt, W 2 µm, L 4 µm) on ``pg`` into an nfet diode, and two copies of that diode pull a node down against a floor of seven long pfet_01v8 in series (about 88 nA at tt) and the leakage of eight replicas held off. While the replica carries less than the floor, which is 8 to 34 % of its running current of about 0.3 µA over the crossings, a pull-down on ``pg`` draws 4 to 16 µA with ``pg`` at ``vdd``. A stalled loop is therefore pulled on by default, and no capacitor holds the decision through a supply collapse. With ``en`` low a series switch opens the pull-down.
 
-``startup_core`` senses the core's own current with a pfet_01v8 of W 4 µm and L 10 µm on ``vg``, a tenth of an M1 finger, into a diode. While the core is off, the 1 µA that ``ptat_ref`` sends into ``isu`` stands high, and an inverter on ``isu`` turns on an injector that steers this current into ``va``. Once the core carries 2 to 4 µA, a sink at eight times the sensed current takes all of ``isu``, and the inverter turns the injector off. In operation the injector leaks at most 0.013 nA into ``va`` (``core_start_leak`` row). ``startup_core`` does not sense ``vref``, so a charge held on the ``vref`` capacitor through a supply drop cannot keep the injector off. After release ``startup_ref`` draws about 0.4 µA at tt and ``startup_core`` less than 0.6 µA.
+``startup_core`` senses the core's own current with a pfet_01v8 of W 4 µm and L 10 µm on ``vg``, a tenth of an M1 finger, into a diode. While the core is off, the 1 µA that ``ptat_ref`` sends into ``isu`` stands high, and an inverter on ``isu`` turns on an injector that steers this current into ``va``. Once the core carries 2 to 4 µA, a sink at eight times the sensed current takes all of ``isu``, and the inverter turns the injector off. In operation the injector leaks at most 0.013 nA into ``va`` (``core_start_leak`` row). ``startup_core`` does not sense ``vref``, so a charge held on the ``vref`` capacitor through a supply drop cannot keep the injector off. Two equal clamps from ``vdd``, with their gates on ``ptat_ref``'s VBE at ``na``, lift ``va`` and ``vb`` back to one threshold under it when ``en``'s rise drags them below ground. With ``en`` low the OTA's tail drifts up by leakage, and its input pair's channel charge would otherwise hold both nodes near -1 V for up to 30 µs (fs, 125 °C). In operation the clamps are off. After release ``startup_ref`` draws about 0.4 µA at tt and ``startup_core`` less than 0.6 µA.
 
 The testbenches start the reference from a supply ramp, after supply drops and collapses and from ``en``, with every final value taken from an operating point at the final supply, so a loop that stays in a wrong state reads as a large error. Each reads the error at a fixed time. The ``enable`` testbench also prints the start-up time from ``en``'s rise.
 

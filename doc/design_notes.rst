@@ -274,6 +274,13 @@ The threshold now tracks the leakage that fooled it. One replica of a quarter of
 
 The sign-off run of this revision (``signoff run signoff/lanrefbias.toml``, 2026-12-25, circuits of commit cb2ca3c) meets startup_collapse at every corner, worst 6.3e-8 % at ff with 10 pF more and 20 µs off, and startup_cycle, startup_slow, startup, en_startup and en_pulse with it. A copy of startup_ref with the enable switch's gate on vdd (fault startup_ref_sink_on) draws 8.16 µA with en low at tt and fails pd_idd.
 
+Core start-up from en after a long power-down
+---------------------------------------------
+
+The first crossing run of the power-down revision missed en_startup at fs, 125 °C, passives high: 20 µs after en rose, VREF was -75 mV at 1.98 V (106 %) and 1.32 V at 1.62 V with 10 pF more (8.3 %), while the bias outputs were within 0.0003 % (enable bench, crossing run at commit 90af135). With en low the OTA has no bias, and the leakage of its 27 lvt tail units lifts the tail node to 1.89 V, while va and vb sit at 0.38 and 0.31 V. The input pair, about 19 pF of gate a side, is then strongly inverted at a VSG of 1.5 V. When en rises, the tail falls to 0.61 V within 1 µs and the pair's channel charge drags va and vb to -0.83 and -0.94 V (one-off transient of the crossing's enable deck with the OTA's tail, va and vb saved). The pair's n-well is on the tail, so the OTA stays dead until the injector's 1 µA has lifted va again, about 20 µs later. The bench held en low for only 20 µs after the supply ramp, where the tail had not drifted far at the three corners. With en held low for 1 ms instead, ff showed the same kick (va -0.75 V) and VREF came within 0.01 % only at 20 µs, and fs took 30 µs.
+
+Two equal clamps in startup_core, nfet_01v8_lvt of W 2 L 1 from vdd with their gates on na and their sources on va and vb, now lift both nodes back to one threshold under ptat_ref's VBE as soon as ptat_ref runs. In operation their VGS is the VBE step from 2 to 10 µA, -42 mV at 27 °C and -58 mV at 125 °C, and each leaks 3.5 pA at ff, 125 °C (operating point of the enable deck at ff). The enable bench now holds en low for 2 ms, as the powerdown bench does. With it, VREF comes within 1 % 17.2 µs after en at ff with 10 pF more before the clamps and 5.5 µs after (enable bench at ff on commits 7197e2d with the new bench and 0972d81). The clamps mend the time but not the cause: the pair still dumps its charge, and each clamp's source junction conducts into the substrate while va or vb is below about -0.4 V (design review, cases C1 and C2). An en-gated switch that holds the OTA's tail at vss while en is low removes both, and it goes in with the OTA's redesign.
+
 Rows left out of reach
 ----------------------
 

@@ -330,3 +330,38 @@ The revised startup_ref was checked by a reviewer given only the specification a
      - low
      - The design notes now say that no capacitor is placed on rd or kick and give the gate load. The start-up rows are met with the real ptat_ref at ss (``startup`` 1.5e-5 % on VREF and 8.2e-7 % on the outputs).
      - Rows ``startup`` and ``bias_startup`` at every corner and the start-up benches at every crossing.
+
+Review of the core start-up clamps
+----------------------------------
+
+The input clamps of startup_core were checked by a fresh reviewer given only the specification and the plan with the clamps and the failure they mend described in it. The reviewer built a reduced testbench with the kit's devices for the core, the OTA's input pair and the clamps, and stand-ins for ptat_ref, the injector, Cc and the rest of the OTA, with the power-down state set by initial conditions. Without the clamps it reproduced the failure (VREF within 1 % 25.7 µs after en at fs, 125 °C, 1.98 V), and with them 8.5 µs. It found the clamps off in operation at every corner (a channel leakage of a few pA and a source junction leakage of about 21 pA at ff, 125 °C), a 16 mV offset between the two clamps worth less than 0.4 µs, and the injector still needed for the start after en. The supply cases were reasoned through but not simulated with the clamps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - C1
+     - The clamps limit the charge dump but do not remove its cause. With en low the OTA's tail still drifts to about 1.9 V, and va and vb still fall to about -0.72 and -0.82 V at 125 °C before na comes up.
+     - medium
+     - Not in this revision. The fix at the cause is an en-gated NMOS that holds the OTA's tail, and with it the pair's n-well, at vss while en is low. The tail is inside the drawn OTA, so the switch goes in with the OTA's redesign at its budget, where the clamps can be dropped again.
+     - Rows ``en_startup`` and ``en_pulse`` at every corner after 2 ms with en low, and the enable benches at every crossing in the crossing run. The least va is not printed by any bench.
+   * - C2
+     - While va or vb is below about -0.4 V, each clamp's n+ source is forward-biased and puts about 3 pC of electrons into the substrate near the core and the OTA (reduced testbench, fs, 125 °C). ngspice models no substrate minority carriers, so no row can see it.
+     - medium
+     - None in the circuit. When startup_core is drawn, the clamps go inside an n-well guard ring tied to vdd and away from the OTA pair and the PNP array. The fix of C1 removes the injection.
+     - None by simulation. To be checked by inspection of startup_core's drawing.
+   * - C3
+     - The start after en now waits for ptat_ref to bring na up. In the reduced testbench each µs of delay in na adds about 1 µs, and na arriving 15 µs after en at sf, 125 °C leaves 1.2 µs of the 20 µs.
+     - low
+     - None. With the real ptat_ref the bias outputs come within 1 % 2.5 to 4.0 µs after en at the three corners (enable bench), and ptat_ref's start is judged by the same row.
+     - Row ``en_startup`` at every corner, and the enable bench at every crossing, sf at 125 °C and 1.62 V included.
+   * - C4
+     - The clamps' gates load na, an input of ptat_ref's amplifier, and kick it down (0.246 to 0.200 V with 0.3 pF assumed on na) while startup_ref pulls pg down. The ptat_block bench runs ptat_ref without the clamps.
+     - low
+     - None. The whole-reference benches hold the clamps on na with the real ptat_ref.
+     - Rows ``en_startup``, ``en_pulse``, ``startup`` and ``startup_collapse`` at every corner and the same benches at every crossing. The ptat_block bench still leaves the clamps out.

@@ -22,7 +22,7 @@ xminj va ng isu vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=1 ad=2.32 as=2.32 pd=
 * when en rises, the ota's input pair gives up the channel charge that it gathered at a
 * vsg of about 1.5 v while off, and drags va and vb down to -1 v; each clamp lifts its node
 * back to one lvt threshold under ptat_ref's vbe at na; in operation its vgs is the vbe step
-* from 2 to 10 ua, -42 mv at 27 c and -58 mv at 125 c, where it leaks 3.5 pa at ff
+* from 2 to 10 ua, -42 mv at 27 c and -58 mv at 125 c, where its channel leaks 3.5 pa at ff
 xmclamp_a vdd na va vss sky130_fd_pr__nfet_01v8_lvt l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmclamp_b vdd na vb vss sky130_fd_pr__nfet_01v8_lvt l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -30,14 +30,14 @@ The datasheet, with the pin table, operating conditions, electrical characterist
 | `ota` | vdd vss inp inn out ibias | PMOS-input symmetrical cascode OTA, about 35 µA a side with 25 µA of it bled off below the pair, out rising with inp, biased from 5 µA into ibias |
 | `ptat_ref` | vdd vss en pg na iota isu iout0 iout1 iout2 iout3 | amplifier-forced ΔVBE/R cell (R3 50 units), 5 µA into iota, 1 µA into isu, 10 µA into each iout; with en low pg goes to vdd and iota to vss |
 | `startup_ref` | vdd vss en pg | pulls pg down through a bounded current while a replica of ptat_ref's mirror unit carries less than about 0.1 to 0.4 µA |
-| `startup_core` | vdd vss en isu vg va vref | steers the 1 µA of isu into va while a replica of an M1 finger shows the core off, then into vss; with en low vg goes to vdd and vref to vss |
+| `startup_core` | vdd vss en isu na vg va vb vref | steers the 1 µA of isu into va while a replica of an M1 finger shows the core off, then into vss; two equal clamps lift va and vb to a threshold under na when en's rise drags them below it; with en low vg goes to vdd and vref to vss |
 | `lanrefbias` | vdd vss en vref iout0 iout1 iout2 iout3 | top level, wires only; en high runs the reference |
 
 Resistors of R1 and R2 are res_high_po units of W 5.73 µm (about 537 Ω at tt and 27 °C), so R2/R1 is a count ratio. R2 was set at typical for the least box temperature coefficient and is never changed per corner. Because Q1 and Q3 are single units at the same current and the OTA holds va equal to vb, the drain resistors place the drains of M1 and M2 at vref's level, so all three mirror devices see the same VSD and move alike with the supply. They are narrow units (W 1.41 µm) to keep their capacitance off the loop.
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/lanrefbias.toml` on 2026-12-25 with the circuits, benches and layouts of commit cb2ca3c, with `bgr_core` and `ota` simulated from the netlists that Magic extracts from their drawn layouts (capacitance only) and `ptat_ref`, `startup_ref` and `startup_core` still schematics. signoff marks the whole reference's rows "on the schematic" because those three blocks are not drawn. Every row is judged with en high. Corners: tt is 1.8 V and 27 °C, ss is 1.62 V and -40 °C with resistors and capacitors high, ff is 1.98 V and 125 °C with them low. The figures before this revision's power-down devices, cascoded bias outputs and start-up circuit are in the git history of this file.
+The figures below come from one run of `signoff run signoff/lanrefbias.toml` on 2026-12-25 with the circuits, benches and layouts of commit 0972d81, with `bgr_core` and `ota` simulated from the netlists that Magic extracts from their drawn layouts (capacitance only) and `ptat_ref`, `startup_ref` and `startup_core` still schematics. signoff marks the whole reference's rows "on the schematic" because those three blocks are not drawn. Every row is judged with en high. Corners: tt is 1.8 V and 27 °C, ss is 1.62 V and -40 °C with resistors and capacitors high, ff is 1.98 V and 125 °C with them low. The figures before this revision's power-down devices, cascoded bias outputs and start-up circuit are in the git history of this file.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -51,13 +51,13 @@ The figures below come from one run of `signoff run signoff/lanrefbias.toml` on 
 | bias output sigma/mean, 30 mismatch samples at 27 °C (%) | ≤ 3 | 2.17 to 2.38 | | |
 | bias output change over 1.62 to 1.98 V (%) | ≤ 3 | 0.94 | 1.60 | 0.43 |
 | bias output change held from 0.4 to 1.3 V against 1.2 V (%) | ≤ 3 | 0.095 | 0.21 | 0.056 |
-| VREF error 20 µs after a 10 µs ramp (%) | ≤ 1 | 9.2e-6 | 1.5e-5 | 9.7e-6 |
+| VREF error 20 µs after a 10 µs ramp (%) | ≤ 1 | 6.2e-6 | 1.1e-5 | 5.4e-6 |
 | bias output error 20 µs after the ramp (%) | ≤ 1 | 4.4e-6 | 8.2e-7 | 2.7e-5 |
-| VREF and bias outputs 200 µs after a 1 ms ramp, 0 and 10 pF more on vref (%) | ≤ 1 | 9.2e-6 | 1.5e-5 | 2.7e-5 |
-| the same 20 µs after a 100 µs drop to 0 V or 0.8 V (%) | ≤ 1 | 3.5e-8 | 6.8e-8 | 6.0e-8 |
-| the same 20 µs after a 10 ns collapse to 0 V for 20 or 100 µs (%) | ≤ 1 | 3.7e-8 | 3.9e-8 | 6.3e-8 |
-| the same 20 µs after en rises, supply steady (%) | ≤ 1 | 9.2e-6 | 1.5e-5 | 2.7e-5 |
-| the same 20 µs after a 1 µs low pulse on en (%) | ≤ 1 | 9.2e-6 | 1.5e-5 | 9.7e-6 |
+| VREF and bias outputs 200 µs after a 1 ms ramp, 0 and 10 pF more on vref (%) | ≤ 1 | 6.2e-6 | 1.1e-5 | 2.7e-5 |
+| the same 20 µs after a 100 µs drop to 0 V or 0.8 V (%) | ≤ 1 | 4.6e-8 | 6.5e-8 | 3.2e-8 |
+| the same 20 µs after a 10 ns collapse to 0 V for 20 or 100 µs (%) | ≤ 1 | 4.5e-8 | 6.7e-8 | 3.0e-8 |
+| the same 20 µs after en rises from 2 ms low, supply steady (%) | ≤ 1 | 6.2e-6 | 1.1e-5 | 2.7e-5 |
+| the same 20 µs after a 1 µs low pulse on en (%) | ≤ 1 | 6.2e-6 | 1.1e-5 | 8.1e-6 |
 | VREF error after the 10 µs ramp, worst of 30 mismatch samples (%) | ≤ 1 | | 3.9e-5 | |
 | core start-up current into va in operation (nA) | ≤ 1 | 0.0011 | 0.0008 | 0.013 |
 | supply current, bias outputs excluded (µA) | ≤ 160 at tt | 144.2 | | |
@@ -67,7 +67,7 @@ The figures below come from one run of `signoff run signoff/lanrefbias.toml` on 
 | OTA input pair VSD at 125 °C (mV) | ≥ 150 | 354 | 424 | 283 |
 | iout(125 °C)/iout(-40 °C) | 1.45 to 1.70 | 1.607 | 1.598 | 1.608 |
 
-The rows of supply current with en low, bias outputs with en low, en start-up, en pulse, the 10 ns collapse and the 0.4 to 1.3 V compliance are the project's own; the others are the specification's. The same run caught the four planted faults of the whole reference: the OTA's inputs swapped (vref 0.092 V at ff), the core injector disabled (startup 89.5 % at ss), R1 with nine units (vref_typ 1.2808 V) and startup_ref's pull-down left enabled with en low (pd_idd 8.16 µA at tt). It left the model row unmeasured, because it was started without the project's virtual environment on PATH, so the model bench could not import scipy. The model's figures below come from the `make datasheet` run of the same circuits.
+The rows of supply current with en low, bias outputs with en low, en start-up, en pulse, the 10 ns collapse and the 0.4 to 1.3 V compliance are the project's own; the others are the specification's. The same run caught the four planted faults of the whole reference: the OTA's inputs swapped (vref 0.092 V at ff), the core injector disabled (startup 89.5 % at ss), R1 with nine units (vref_typ 1.2808 V) and startup_ref's pull-down left enabled with en low (pd_idd 8.16 µA at tt). The model row (model_agreement) read 0.0121, 0.0093 and 0.0093 mV at tt, ss and ff in the same run. The model's other figures below come from the `make datasheet` run, before the core start-up circuit's input clamps, which the model leaves out.
 
 The drawn blocks' own configurations (`signoff run signoff/bgr_core.toml` and `signoff run signoff/ota.toml` on 2026-12-25 at commit 7197e2d, whose circuits and layouts are those of the table, each SIGNOFF PASS) pass DRC in the PDK's KLayout deck and in Magic's full rules, match in LVS, catch the layout fault, and meet their block rows on the extracted netlist: the core's branch current with its loop closed by the testbench is 10.21, 7.13 and 15.16 µA at tt, ss and ff (5.5 to 18 µA), and the OTA's input noise at 10 kHz is 11.35, 9.73 and 13.67 nV/√Hz (at most 18).
 
