@@ -131,13 +131,11 @@ The figures come from the runs below. Each is a run of ``signoff``, which judges
    * - Run
      - Contents
    * - sign-off
-     - One ``signoff run signoff/lanrefbias.toml`` on 2026-12-25 with the circuits, testbenches and layouts of commit cb2ca3c, and ``signoff run signoff/bgr_core.toml`` and ``signoff run signoff/ota.toml`` on 2026-12-25 at commit 7197e2d, whose circuits and layouts are the same (both SIGNOFF PASS). ``bgr_core`` and ``ota`` are simulated from the netlists that Magic extracts from their layouts (capacitance only), and ``ptat_ref``, ``startup_ref`` and ``startup_core`` are schematics.
+     - One ``signoff run signoff/lanrefbias.toml`` on 2026-12-25 with the circuits, testbenches and layouts of commit 0972d81, and ``signoff run signoff/bgr_core.toml`` and ``signoff run signoff/ota.toml`` on 2026-12-25 at commit 7197e2d, whose layouts and the circuits of ``bgr_core`` and ``ota`` are the same (both SIGNOFF PASS). ``bgr_core`` and ``ota`` are simulated from the netlists that Magic extracts from their layouts (capacitance only), and ``ptat_ref``, ``startup_ref`` and ``startup_core`` are schematics.
    * - crossing
      - ``make crossings`` on 2026-12-25, the shortest testbenches at the 40 crossings with ``bgr_core`` and ``ota`` extracted, on the circuits and layouts of the sign-off run (report generated from commit CROSS_COMMIT).
    * - model
      - ``make datasheet`` on 2026-12-25 at commit 90af135, whose circuits and layouts are those of the sign-off run: the ``model`` bench at tt, ss and ff (``signoff sim signoff/lanrefbias.toml model``), whose block simulations and transistor sweep use ``bgr_core`` and ``ota`` extracted. The same run made the curves under Typical curves.
-   * - enable
-     - ``signoff sim signoff/lanrefbias.toml enable`` at tt, ss and ff on 2026-12-25 at commit 3c18063, whose testbench adds the print of the start-up time to that of the sign-off run.
 
 Source names the netlist. "Extracted core" means ``bgr_core`` and ``ota`` extracted with the other blocks as schematics, "extracted OTA" and "extracted bgr_core" mean that block alone as extracted, and "schematic" means every block in the testbench as a schematic. ``signoff`` labels every figure of the whole reference "on the schematic", because three of its blocks are not drawn yet. Every row is judged with ``en`` high, except the three rows of ``en`` low. For a row with a window the worst figure is the one nearest either end. The ``psrr`` testbench sweeps from 1 Hz, which stands for the specification's DC. A row from the crossing run gives the least figure over the crossings that the row is read at. Those crossings include the ss corner and the ff corner, but not tt at 27 °C. A stretch row is printed and gates nothing. The rows ``pd_idd``, ``pd_idd_hot``, ``pd_iout``, ``en_startup``, ``en_pulse``, ``startup_collapse`` and ``iout_compliance`` are the project's own.
 
@@ -301,10 +299,10 @@ Source names the netlist. "Extracted core" means ``bgr_core`` and ``ota`` extrac
      - met
    * - Largest gap between the model's VREF over temperature and the transistor sweep, -40 to 125 °C, mV (``model_agreement``)
      - at most 1.5 at every corner
-     - 0.0123 (ss 0.0098, ff 0.0093)
+     - 0.0121 (ss 0.0093, ff 0.0093)
      - tt
      - model and extracted core
-     - model
+     - sign-off
      - met
    * - VREF noise from 0.1 to 10 Hz at the corner's temperature, model estimate from .noise densities, µV peak-to-peak and µV rms
      - none
@@ -315,7 +313,7 @@ Source names the netlist. "Extracted core" means ``bgr_core`` and ``ota`` extrac
      - estimate
    * - VREF error 20 µs after a 10 µs supply ramp, % (``startup``)
      - at most 1
-     - 1.5e-5
+     - 1.1e-5
      - ss
      - extracted core
      - sign-off
@@ -336,19 +334,19 @@ Source names the netlist. "Extracted core" means ``bgr_core`` and ``ota`` extrac
      - met
    * - VREF and each bias output 20 µs after the supply returns in 10 µs from 100 µs at 0 V or 0.8 V, with 0 and 10 pF more on ``vref``, % (``startup_cycle``)
      - at most 1
-     - 6.8e-8
+     - 6.5e-8
      - ss
      - extracted core
      - sign-off
      - met
    * - The same after a collapse to 0 V in 10 ns for 20 or 100 µs, % (``startup_collapse``)
      - at most 1
-     - 6.3e-8
-     - ff
+     - 6.7e-8
+     - ss
      - extracted core
      - sign-off
      - met
-   * - VREF and each bias output 20 µs after ``en`` rises with the supply steady, with 0 and 10 pF more on ``vref``, % (``en_startup``)
+   * - VREF and each bias output 20 µs after ``en`` rises from 2 ms low with the supply steady, with 0 and 10 pF more on ``vref``, % (``en_startup``)
      - at most 1
      - 2.7e-5
      - ff
@@ -357,7 +355,7 @@ Source names the netlist. "Extracted core" means ``bgr_core`` and ``ota`` extrac
      - met
    * - VREF and each bias output 20 µs after a 1 µs low pulse on ``en``, with 0 and 10 pF more on ``vref``, % (``en_pulse``)
      - at most 1
-     - 1.5e-5
+     - 1.1e-5
      - ss
      - extracted core
      - sign-off
@@ -571,7 +569,7 @@ The testbenches start the reference from a supply ramp, after supply drops and c
      - Corner
      - Run
    * - 10 µs ramp, VREF 20 µs after the ramp
-     - 1.5e-5
+     - 1.1e-5
      - ss
      - sign-off
    * - 10 µs ramp, each bias output 20 µs after the ramp
@@ -587,19 +585,19 @@ The testbenches start the reference from a supply ramp, after supply drops and c
      - ff
      - sign-off
    * - 100 µs at 0 V or 0.8 V, back in 10 µs, VREF and bias outputs 20 µs later, 0 and 9.8 pF more on ``vref``
-     - 6.8e-8
+     - 6.5e-8
      - ss
      - sign-off
    * - Collapse to 0 V in 10 ns, 20 or 100 µs off, back in 10 µs, VREF and bias outputs 20 µs later, 0 and 9.8 pF more on ``vref``
-     - 6.3e-8
-     - ff
+     - 6.7e-8
+     - ss
      - sign-off
-   * - ``en`` rises with the supply steady, VREF and bias outputs 20 µs later, 0 and 9.8 pF more on ``vref``
+   * - ``en`` rises after 2 ms low with the supply steady, VREF and bias outputs 20 µs later, 0 and 9.8 pF more on ``vref``
      - 2.7e-5
      - ff
      - sign-off
    * - ``en`` low for 1 µs, VREF and bias outputs 20 µs after it returns, 0 and 9.8 pF more on ``vref``
-     - 1.5e-5
+     - 1.1e-5
      - ss
      - sign-off
    * - Every case above except the mismatch samples, at the 40 crossings
@@ -609,7 +607,7 @@ The testbenches start the reference from a supply ramp, after supply drops and c
 
 VREF and the bias outputs are therefore within CROSS_START_ERR % of their final values at the time each row reads them (20 µs after a 10 µs ramp, a drop, a collapse or ``en``, 200 µs after a 1 ms ramp), in every case that was simulated. Other ramp times and drop depths were not simulated. The supply current never goes negative during the 10 µs ramp (least CROSS_SUPPLY µA over the crossings), so no output drives current back into ``vdd`` while the bias output loads follow the supply.
 
-The start-up time from ``en``'s rise to the last point outside 1 % of the final value is given below (run enable).
+The start-up time from ``en``'s rise, after 2 ms low, to the last point outside 1 % of the final value is given below (sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -619,19 +617,19 @@ The start-up time from ``en``'s rise to the last point outside 1 % of the final 
      - VREF, 9.8 pF more on ``vref``
      - Each bias output
    * - tt
-     - 2.86 µs
-     - 4.71 µs
-     - 2.44 µs
+     - 2.84 µs
+     - 4.16 µs
+     - 2.49 µs
    * - ss
-     - 3.91 µs
-     - 6.92 µs
-     - 3.69 µs
+     - 4.67 µs
+     - 6.21 µs
+     - 3.96 µs
    * - ff
-     - 11.64 µs
-     - 12.42 µs
-     - 2.56 µs
+     - 5.11 µs
+     - 5.48 µs
+     - 2.94 µs
 
-At ff VREF takes longer than the bias outputs to come within 1 %. The cause was not examined, and the time stays inside the 20 µs of the ``en_startup`` row.
+VREF follows the bias outputs, because the core starts only once ``ptat_ref`` biases the OTA and ``startup_core``.
 
 A bias output load that holds its pin at 1.2 V while ``vdd`` is still below 1.2 V forward-biases the output drain junction. Such a load must follow the supply up, as the testbenches' loads do.
 

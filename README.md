@@ -133,7 +133,7 @@ Run the tests (the measurement and model tests, then the whole sign-off):
 
 Both targets first run `make deps`, which installs the pinned Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, klayout, pillow), and `make layout`, which draws the two blocks. `make test` then runs `signoff run` on each configuration: `signoff/lanrefbias.toml` (the whole reference), `signoff/bgr_core.toml` and `signoff/ota.toml` (the drawn blocks). `make typical` fails, naming the reason, when a bench leaves no table or a row reads "not measured". `.ci/run` runs the same `make deps`, prints `signoff/pending` and runs `make test`.
 
-Run the shortest benches at the 40 crossings of process (tt, ss, ff, sf, fs), temperature (-40 and 125 °C), supply (1.62 and 1.98 V) and passives (high and low), eight at a time, and write `doc/crossings.rst` (about 45 minutes on 8 cores with the drawn blocks extracted, outside CI):
+Run the shortest benches at the 40 crossings of process (tt, ss, ff, sf, fs), temperature (-40 and 125 °C), supply (1.62 and 1.98 V) and passives (high and low), eight at a time, and write `doc/crossings.rst` (outside CI; a run with six crossings at a time took 85 minutes on 8 cores on 2026-12-25, with the drawn blocks extracted):
 
     make crossings
 
