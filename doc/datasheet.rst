@@ -133,7 +133,7 @@ The figures come from the runs below. Each is a run of ``signoff``, which judges
    * - sign-off
      - One ``signoff run signoff/lanrefbias.toml`` on 2026-12-25 with the circuits, testbenches and layouts of commit 0972d81, and ``signoff run signoff/bgr_core.toml`` and ``signoff run signoff/ota.toml`` on 2026-12-25 at commit 7197e2d, whose layouts and the circuits of ``bgr_core`` and ``ota`` are the same (both SIGNOFF PASS). ``bgr_core`` and ``ota`` are simulated from the netlists that Magic extracts from their layouts (capacitance only), and ``ptat_ref``, ``startup_ref`` and ``startup_core`` are schematics.
    * - crossing
-     - ``make crossings`` on 2026-12-25, the shortest testbenches at the 40 crossings with ``bgr_core`` and ``ota`` extracted, on the circuits and layouts of the sign-off run (report generated from commit CROSS_COMMIT).
+     - ``make crossings`` on 2026-12-25, the shortest testbenches at the 40 crossings with ``bgr_core`` and ``ota`` extracted, on the circuits and layouts of the sign-off run (report generated from the crossings' run at commit 550b995, whose circuits are those of the sign-off run).
    * - model
      - ``make datasheet`` on 2026-12-25 at commit 90af135, whose circuits and layouts are those of the sign-off run: the ``model`` bench at tt, ss and ff (``signoff sim signoff/lanrefbias.toml model``), whose block simulations and transistor sweep use ``bgr_core`` and ``ota`` extracted. The same run made the curves under Typical curves.
 
@@ -369,8 +369,8 @@ Source names the netlist. "Extracted core" means ``bgr_core`` and ``ota`` extrac
      - met
    * - Least supply current during the 10 µs ramp, µA (``startup_supply_current``)
      - at least 0
-     - CROSS_SUPPLY
-     - CROSS_SUPPLY_WHERE
+     - 0.533
+     - ff, -40 °C, 1.62 V, low
      - extracted core
      - crossing
      - met
@@ -397,8 +397,8 @@ Source names the netlist. "Extracted core" means ``bgr_core`` and ``ota`` extrac
      - met
    * - OTA tail VSD - VSDsat with the inputs at a PNP's VBE at 10 µA, mV (``ota_cm_margin``)
      - at least 0
-     - CROSS_CM
-     - CROSS_CM_WHERE
+     - 30.05
+     - sf, -40 °C, 1.62 V, high
      - extracted OTA
      - crossing
      - met
@@ -425,11 +425,11 @@ Source names the netlist. "Extracted core" means ``bgr_core`` and ``ota`` extrac
      - unmet
    * - Least VDS - VDSsat of the PTAT reference's devices at -40 °C and 1.62 V, mV (``ptat_headroom``)
      - at least 0
-     - CROSS_HEAD
-     - CROSS_HEAD_WHERE
+     - -9.5 (50.3 at the corners)
+     - fs, -40 °C, 1.62 V, low
      - schematic
      - crossing
-     - met
+     - met at the corners, missed at one crossing (pending)
    * - OTA input-referred noise at 10 kHz, nV/√Hz (``ota_noise``)
      - at most 18
      - 11.35
@@ -439,8 +439,8 @@ Source names the netlist. "Extracted core" means ``bgr_core`` and ``ota`` extrac
      - met
    * - OTA open-loop DC gain, stretch, dB (``ota_gain``)
      - at least 70
-     - CROSS_GAIN
-     - CROSS_GAIN_WHERE
+     - 85.8
+     - fs, 125 °C, 1.98 V, low
      - extracted OTA
      - crossing
      - met
@@ -468,10 +468,11 @@ Source names the netlist. "Extracted core" means ``bgr_core`` and ``ota`` extrac
 
 The supply current row excludes the bias outputs. With the four outputs at 9.89 µA each, the whole supply current at tt is 144.2 + 4 × 9.89 = 183.8 µA (computed from the two rows).
 
-Two rows are unmet and listed as pending:
+Two rows are unmet and listed as pending, and a third is missed at one crossing:
 
 - ``noise_stretch`` reads 283.9 nV/√Hz against 200. The flicker noise of Q1, a single PNP unit at 10 µA, alone gives about 165 nV/√Hz, so the stretch figure is out of reach without a larger Q1.
 - ``ota_sink_cascode`` reads 34.4 mV (32.7 mV on the schematic) against 100 mV with the OTA output at 0.25 V at ss. The two sink devices share 0.25 V. An uncascoded long-channel sink would hold the OTA gain near 60 dB and cost about 5 dB of PSRR, so the cascode stays. In the closed loop the core gate ``vg`` sits at 0.374 V at ss (vref testbench at ss, commit fd2fba8), above the 0.25 V of this row.
+- ``ptat_headroom`` reads -9.5 mV at fs, -40 °C, 1.62 V, passives low (crossing run), against 50.3 mV or more at the corners. The output cascodes reach the edge of saturation there while the output units keep 199 mV. The output still stays within 0.58 % from 0.4 to 1.3 V at that crossing.
 
 The model
 ~~~~~~~~~
@@ -601,11 +602,11 @@ The testbenches start the reference from a supply ramp, after supply drops and c
      - ss
      - sign-off
    * - Every case above except the mismatch samples, at the 40 crossings
-     - CROSS_START_ERR
-     - CROSS_START_WHERE
+     - 1.7e-4
+     - fs, 125 °C, 1.98 V, high (VREF after ``en`` rises)
      - crossing
 
-VREF and the bias outputs are therefore within CROSS_START_ERR % of their final values at the time each row reads them (20 µs after a 10 µs ramp, a drop, a collapse or ``en``, 200 µs after a 1 ms ramp), in every case that was simulated. Other ramp times and drop depths were not simulated. The supply current never goes negative during the 10 µs ramp (least CROSS_SUPPLY µA over the crossings), so no output drives current back into ``vdd`` while the bias output loads follow the supply.
+VREF and the bias outputs are therefore within 1.7e-4 % of their final values at the time each row reads them (20 µs after a 10 µs ramp, a drop, a collapse or ``en``, 200 µs after a 1 ms ramp), in every case that was simulated. Other ramp times and drop depths were not simulated. The supply current never goes negative during the 10 µs ramp (least 0.533 µA over the crossings), so no output drives current back into ``vdd`` while the bias output loads follow the supply.
 
 The start-up time from ``en``'s rise, after 2 ms low, to the last point outside 1 % of the final value is given below (sign-off run).
 
@@ -681,7 +682,7 @@ Each bias output is a pfet_01v8_lvt mirror of ten units under a pfet_01v8_lvt ca
      - 0 to 1.3 V
      - 0.056 %
 
-These are from the sign-off run. Over the 40 crossings the largest change from 0.4 to 1.3 V is CROSS_COMPLIANCE (crossing run). Above 1.3 V the output was not simulated. The outputs' change over the supply range is in the characteristics (``bias_line``).
+These are from the sign-off run. Over the 40 crossings the largest change from 0.4 to 1.3 V is 1.76 % at fs, 125 °C, 1.62 V, low (crossing run), where the cascode is in triode at 1.2 V held. Above 1.3 V the output was not simulated. The outputs' change over the supply range is in the characteristics (``bias_line``).
 
 Noise filtering
 ~~~~~~~~~~~~~~~

@@ -281,6 +281,13 @@ The first crossing run of the power-down revision missed en_startup at fs, 125 �
 
 Two equal clamps in startup_core, nfet_01v8_lvt of W 2 L 1 from vdd with their gates on na and their sources on va and vb, now lift both nodes back to one threshold under ptat_ref's VBE as soon as ptat_ref runs. In operation their VGS is the VBE step from 2 to 10 µA, -42 mV at 27 °C and -58 mV at 125 °C, and each leaks 3.5 pA at ff, 125 °C (operating point of the enable deck at ff). The enable bench now holds en low for 2 ms, as the powerdown bench does. With it, VREF comes within 1 % 17.2 µs after en at ff with 10 pF more before the clamps and 5.5 µs after (enable bench at ff on commits 7197e2d with the new bench and 0972d81). The clamps mend the time but not the cause: the pair still dumps its charge, and each clamp's source junction conducts into the substrate while va or vb is below about -0.4 V (design review, cases C1 and C2). An en-gated switch that holds the OTA's tail at vss while en is low removes both, and it goes in with the OTA's redesign.
 
+Output cascodes at the edge of saturation
+-----------------------------------------
+
+The crossing run at 550b995 finds the bias outputs' cascodes with -9.5 mV of VSD - VSDsat at fs, -40 °C, 1.62 V, passives low, the one crossing that misses ptat_headroom, while the output units there keep 199 mV. The cascode gate vc sits one lvt diode under vdd, so at the low supply and cold the units take more of the 0.42 V between vdd and the held output than the cascode does. At 125 °C and 1.62 V, where ptat_headroom is not judged, the cascodes are in triode by 123 to 269 mV at every process (ptat_block bench at the crossings), and the outputs still stay within 1.76 % from 0.4 to 1.3 V (compliance bench, worst at fs, 125 °C, 1.62 V, passives low). A cascode gate about 100 mV nearer vdd would share the margin, but it moves the units' VSD, and with it the W 8.1 correction of the mirror ratio, so it is left for the drawing of ptat_ref and the row stays in the pending list.
+
+The first crossing run of this revision also reported crossings at 125 °C and 1.62 V as not run. signoff sim judges every row at the corner it is given, so ptat_headroom, which holds at -40 °C only, set the exit status there although the report left the row out. scripts/crossings.py now decides whether a crossing ran from every row that signoff judged.
+
 Rows left out of reach
 ----------------------
 

@@ -59,7 +59,7 @@ First review
      - M3 has 0.385 V at 1.62 V, under twice its saturation voltage, and DC PSRR falls to 44 dB at L = 2 µm.
      - minor
      - M3's VSDsat at most 0.17 V at ss, -40 °C, L of at least 4 µm.
-     - ``vref`` bench, row ``m3_headroom`` at ss; psrr at ss. At 125 °C and 1.62 V, a crossing outside the corners, PSRR fell to 40 to 42 dB. Row ``psrr_hot_low`` has been met since the drain resistors of R3 (sign-off run of this revision on 2026-12-25: 59.0 dB at ss and 61.8 dB at ff; crossing run: least CROSS_PSRR_HOT dB).
+     - ``vref`` bench, row ``m3_headroom`` at ss; psrr at ss. At 125 °C and 1.62 V, a crossing outside the corners, PSRR fell to 40 to 42 dB. Row ``psrr_hot_low`` has been met since the drain resistors of R3 (sign-off run of this revision on 2026-12-25: 59.0 dB at ss and 61.8 dB at ff; crossing run at commit 550b995: least 56.9 dB at ss, 125 °C, 1.62 V, passives low).
    * - D10
      - A slip that mirrors VREF/R3 gives currents inside every iout window.
      - minor

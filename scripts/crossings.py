@@ -260,10 +260,14 @@ def main(argv):
         print(path)
         return 0
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    # the report names the commit that the crossings ran at, also when it is written again later
     if args.action == "report":
+        stamp = OUT / "commit"
+        commit = stamp.read_text().strip() if stamp.exists() else ""
         results = [read_crossing(corner["name"]) for corner in corners]
     else:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+        (OUT / "commit").write_text(commit + "\n")
         with ThreadPoolExecutor(max_workers=args.j) as pool:
             results = list(pool.map(lambda corner: run_crossing(path, corner["name"]), corners))
     failures = write_report(results, rows, pending_keys(), commit or "unknown")

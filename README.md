@@ -71,7 +71,7 @@ The rows of supply current with en low, bias outputs with en low, en start-up, e
 
 The drawn blocks' own configurations (`signoff run signoff/bgr_core.toml` and `signoff run signoff/ota.toml` on 2026-12-25 at commit 7197e2d, whose circuits and layouts are those of the table, each SIGNOFF PASS) pass DRC in the PDK's KLayout deck and in Magic's full rules, match in LVS, catch the layout fault, and meet their block rows on the extracted netlist: the core's branch current with its loop closed by the testbench is 10.21, 7.13 and 15.16 µA at tt, ss and ff (5.5 to 18 µA), and the OTA's input noise at 10 kHz is 11.35, 9.73 and 13.67 nV/√Hz (at most 18).
 
-`make crossings` ran the shortest benches at 40 crossings of process (tt, ss, ff, sf and fs), temperature, supply and passives on 2026-12-25, with `bgr_core` and `ota` extracted, on the layouts and circuits of the extracted columns; every row was met at every crossing (least phase margin 48.4° at ff, 125 °C, 1.98 V, passives high; least PSRR 51.1 dB at sf, -40 °C, 1.62 V, passives low; least PSRR at 125 °C and 1.62 V 56.8 dB; least OTA pair VSD when hot 178 mV at fs; box coefficient 18.8 to 26.4 ppm/°C). The previous crossing run, on the schematic with estimated wire loads, gave a least phase margin of 49.8°. The report is `doc/crossings.rst`.
+`make crossings` ran the shortest benches at 40 crossings of process (tt, ss, ff, sf and fs), temperature, supply and passives on 2026-12-25 at commit 550b995, with `bgr_core` and `ota` extracted, on the circuits of the table. Every row was met at every crossing but one: ptat_headroom reads -9.5 mV at fs, -40 °C, 1.62 V, passives low, where the bias outputs' cascodes reach the edge of saturation (listed in `signoff/pending`). Least phase margin 48.2° at ff, 125 °C, 1.98 V, passives high; least PSRR 51.2 dB at sf, -40 °C, 1.62 V, passives low; least PSRR at 125 °C and 1.62 V 56.9 dB; least OTA pair VSD when hot 178 mV at fs; box coefficient 18.8 to 26.4 ppm/°C; bias outputs within 1.76 % from 0.4 to 1.3 V; every start-up, collapse and en case within 1.7e-4 %. The noise at 10 kHz runs from 219.8 nV/√Hz (fs, -40 °C, 1.98 V, passives low) to 403.3 nV/√Hz (sf, -40 °C, 1.62 V, passives high), and is judged at tt only. The report is `doc/crossings.rst`.
 
 ## Model
 
@@ -81,7 +81,7 @@ One run of `make datasheet` on 2026-12-25 at commit 90af135 ran the model bench 
 
 A planted circuit fault (`tests/faults/r1_nine_units.patch`) writes R1 with nine units in the schematic and shorts the tenth in the drawing, so LVS still matches. The typical VREF row must fail: the vref bench gives 1.2808 V at tt against at most 1.26 V, and the model's VREF moves with it from 1.2236 to 1.2807 V (design notes, "R1 written with nine units").
 
-Unmet items, each with its reason, are listed in `signoff/pending`, which CI prints. In short, the noise stretch of 200 nV/√Hz is not met, and the OTA's cascoded sink keeps 34.4 mV instead of 100 mV at 0.25 V output at ss.
+Unmet items, each with its reason, are listed in `signoff/pending`, which CI prints. In short, the noise stretch of 200 nV/√Hz is not met, and the OTA's cascoded sink keeps 34.4 mV instead of 100 mV at 0.25 V output at ss. The bias outputs' cascodes leave -9.5 mV of ptat_headroom at one crossing (fs, -40 °C, 1.62 V, passives low).
 
 ## Datasheet curves
 
