@@ -234,7 +234,7 @@ The landed design was cloned afresh and run with an empty HOME, the drawn GDS wa
      - On a machine whose python3 is the distribution's own (Debian, Python 3.13), ``make deps`` stops with "externally-managed-environment", so neither ``make typical`` nor ``make test`` runs.
      - serious
      - The Makefile makes a virtual environment under ``build/venv`` from ``requirements.txt`` with the system python3 and puts it first on PATH for every target. ``.ci/run`` installs the distribution's venv package where ``ensurepip`` or ``venv`` is missing.
-     - ``.ci/run`` and ``make typical`` from a clean clone with ``/usr/bin`` first on PATH and an empty HOME (both from clean clones of commit 647ffa9 on 2026-12-25 with the system Python 3.13.5: ``.ci/run`` green in 9 min 19 s with the lanrefbias verdict SIGNOFF OPEN on the three pending items and bgr_core and ota SIGNOFF PASS, and ``make typical`` passing in 6 min 14 s).
+     - ``.ci/run`` and ``make typical`` from a clean clone with ``/usr/bin`` first on PATH and an empty HOME (both from clean clones of commit 647ffa9 on 2026-12-25 with the system Python 3.13.5: ``.ci/run`` green in 9 min 19 s with the lanrefbias verdict SIGNOFF OPEN, ota_sink_cascode being its one open row, and bgr_core and ota SIGNOFF PASS, and ``make typical`` passing in 6 min 14 s).
    * - R9
      - The PNP array's collector ring, with the bases tied to it, has no metal path to vss. Magic takes the substrate as one node, so LVS matches.
      - serious
