@@ -316,7 +316,7 @@ The revised startup_ref was checked by a reviewer given only the specification a
      - Fix
      - Test
    * - Q1
-     - The release point was stated as 5 to 27 % of the loop's current. The floor goes as (vdd - |Vt|)² and the replica current falls when cold, so release is at 33 to 34 % at ff and fs, -40 °C, 1.98 V (169 and 173 nA against twice 0.254 µA) and 7.7 % at sf, -40 °C, 1.62 V, in block DC sweeps.
+     - The release point was stated as 5 to 27 % of the loop's current. The floor goes as (vdd minus the threshold)² and the replica current falls when cold, so release is at 33 to 34 % at ff and fs, -40 °C, 1.98 V (169 and 173 nA against twice 0.254 µA) and 7.7 % at sf, -40 °C, 1.62 V, in block DC sweeps.
      - low
      - The device comment gives the reviewer's range. The release stays about 2.9 times below the running current, so the circuit is kept.
      - Rows ``startup``, ``startup_slow``, ``startup_cycle`` and ``startup_collapse`` at every corner, and the start-up benches at every crossing in the crossing run. The release fraction itself is not printed by any bench.
